@@ -29,16 +29,18 @@ xbias ibias ib1 ib2 vdd vss bias
 xcmref refp refn vcmi vcmo vmid vss cmref
 
 * BOOSTED-NET LOAD BALANCE
-* Every boosted net carries 32 unit-switch gates, so one bootstrap capacitor gives k = 0.457 on each. The dummy
-* widths below are 32 um less the switch width that the blocks hang on each net (sc1, sc2 and both OTA CMFBs).
-xdummy_g1 vss g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=17.16 l=0.15 ad=4.976 as=4.976 pd=34.90 ps=34.90
-xdummy_g1d vss g1d vss vss sky130_fd_pr__nfet_01v8_lvt w=27.16 l=0.15 ad=7.876 as=7.876 pd=54.90 ps=54.90
-xdummy_g1di vss g1di vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.120 as=8.120 pd=56.58 ps=56.58
-xdummy_g1ds vss g1ds vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.120 as=8.120 pd=56.58 ps=56.58
-xdummy_g2 vss g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=17.16 l=0.15 ad=4.976 as=4.976 pd=34.90 ps=34.90
-xdummy_g2d vss g2d vss vss sky130_fd_pr__nfet_01v8_lvt w=29.16 l=0.15 ad=8.456 as=8.456 pd=58.90 ps=58.90
-xdummy_g2dp vss g2dp vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=7.540 as=7.540 pd=52.58 ps=52.58
-xdummy_g2dn vss g2dn vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=7.540 as=7.540 pd=52.58 ps=52.58
+* Every boosted net carries the gate charge of 32 unit switches, so one bootstrap capacitor gives k = 0.457 on each.
+* The balance is a MIM capacitor with its top plate on the net, sized to the lift charge of the switch gate it
+* replaces (1.485 fF a um of width between 1.2 and 1.7 V). A MIM ballast follows the cap corner with Cb, where a MOS
+* dummy did not, so k moves less across the passive corners.
+xballast_g1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 ; 25.5 fF, as 17.16 um of gate
+xballast_g1d g1d vss sky130_fd_pr__cap_mim_m3_1 w=4.34 l=4.34 ; 40.3 fF, as 27.16 um of gate
+xballast_g1di g1di vss sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 ; 41.6 fF, as 28 um of gate
+xballast_g1ds g1ds vss sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 ; 41.6 fF, as 28 um of gate
+xballast_g2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 ; 25.5 fF, as 17.16 um of gate
+xballast_g2d g2d vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 43.3 fF, as 29.16 um of gate
+xballast_g2dp g2dp vss sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 ; 38.6 fF, as 26 um of gate
+xballast_g2dn g2dn vss sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 ; 38.6 fF, as 26 um of gate
 
 * ESTIMATED WIRE LOADS
 cw_g1 g1 vss 25f

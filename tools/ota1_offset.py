@@ -11,7 +11,7 @@ import spicerun
 
 PERIOD = 500e-9
 SETTLE_CLOCKS = 30
-KEEP = ["xclock", "xboost_g1", "xboost_g2", "xdummy_g1", "xdummy_g2", "xbias", "xcmref", "xota1"]
+KEEP = ["xclock", "xboost_g1", "xboost_g2", "xballast_g1", "xballast_g2", "xbias", "xcmref", "xota1"]
 HELD = ["cmc1", "g1", "g2"]
 SERVO_GAIN = {"settle": 0.1, "measure": 30}
 
