@@ -1,23 +1,29 @@
 CONFIG := signoff/boostmod.toml
+CONFIGS := $(CONFIG) signoff/ota1.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
-.PHONY: sim test unit signoff pending swing trim-start crossings plots cm-kick trim-direction
+.PHONY: sim test unit signoff pending layout swing trim-start crossings plots cm-kick trim-direction
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, so one CI run shows every open item.
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 
 # RECORDED RUNS, OUTSIDE CI
 swing:

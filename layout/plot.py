@@ -1,0 +1,11 @@
+import sys
+
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(sys.argv[1], 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 1400, 920)
