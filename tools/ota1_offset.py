@@ -13,7 +13,7 @@ PERIOD = 500e-9
 SETTLE_CLOCKS = 30
 KEEP = ["xclock", "xboost_g1", "xboost_g2", "xballast_g1", "xballast_g2", "xbias", "xcmref", "xota1"]
 HELD = ["cmc1", "g1", "g2"]
-SERVO_GAIN = {"settle": 0.1, "measure": 30}
+SERVO_GAIN = {"settle": 0.1, "measure": 30, "range": 1}
 
 DECK = """* ota1 offset and trim search
 {head}
@@ -86,7 +86,8 @@ def search(vdd):
               "set next = \"$&next\"", "set chosen = $magnitude", "if $magnitude < 15",
               *("  " + line for line in visit(vdd, "$sign", "$next", "neighbour")),
               "  if abs(offset) < abs($kept)", "    set chosen = $next", "  end", "end",
-              *visit(vdd, "$sign", "$chosen", "chosen"), *visit(vdd, 0, 15, "full_positive"), *visit(vdd, 1, 15, "full_negative")]
+              *visit(vdd, "$sign", "$chosen", "chosen"), f"alter eservo gain = {-SERVO_GAIN['range']}",
+              *visit(vdd, 0, 15, "full_positive"), *visit(vdd, 1, 15, "full_negative")]
     return "\n".join(lines)
 
 
