@@ -85,3 +85,9 @@ def test_held_report_and_common_mode_bounds():
         macro_netlist.output_common_mode(text.replace("cm_out = 0.605", "cm_out = 0.589"))
     with pytest.raises(IndexError):
         macro_netlist.output_common_mode("no figure here")
+
+
+def test_transient_op_fallback_fails():
+    output = "visit untrimmed sign 0 magnitude 0 offset_mv 0.1 cm_v 0.6\nNote: Transient op started\n"
+    with pytest.raises(netlist.NetlistError, match="transient op"):
+        ota1_offset.figures(output)

@@ -33,6 +33,8 @@ rdout dout 0 1g
 * OFFSET SERVO, BENCH ONLY
 * The servo sets (inp - inn) of ota1 to -gain * (outp - outn). With a gain of 30 and A0 above 60 dB the
 * reading is within 0.01 % of minus the offset, and the operating point still converges.
+* The two range visits run at a gain of 1 (within 0.1 %), because at 30 the operating point at code -15
+* failed every gmin and source step and fell back to a transient op that settled on a false state.
 vservo_cm servo_cm 0 0.3
 eservo servo_d 0 y1p y1n {servo}
 eservo_p servo_p servo_cm servo_d 0 0.5
@@ -95,6 +97,8 @@ VISIT = re.compile(r"(?m)^visit (\w+) sign (\S+) magnitude (\S+) offset_mv (\S+)
 
 
 def figures(output):
+    if "Transient op started" in output:
+        raise netlist.NetlistError("an operating point of the search did not converge, and ngspice fell back to a transient op")
     visits = [(label, float(sign), float(magnitude), float(offset), float(cm)) for label, sign, magnitude, offset, cm in VISIT.findall(output)]
     by_label = {label: (sign, magnitude, offset) for label, sign, magnitude, offset, _ in visits}
     for needed in ("untrimmed", "kept", "chosen", "full_positive", "full_negative"):
