@@ -34,9 +34,15 @@ trim-start:
 	mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) cmfb_start --corner tt --at trim_magnitude=15 --out build/trim_start 2>&1 | tee $(RECORDS)/cmfb_start_code15.txt
 
+# Slow and cold is ss_cold itself, fast and hot at low supply is ff_hot at 1.14 V, and the passive crossings
+# are the two locked boost corners.
+CROSSING_BENCHES := boost cmfb_start int1_loop int2_loop
 crossings:
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) boost --corner ss_cold_caplow,ff_hot_caphigh --at vdd=1.14 --out build/crossings 2>&1 | tee $(RECORDS)/crossings.txt
+	( signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_cold_caplow,ff_hot_caphigh -j 3 --out build/crossings/locked; \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.14 -j 3 --out build/crossings/ff_low; \
+	  signoff sim $(CONFIG) modulator_dc --corner ss_cold,ss_cold_caplow,ff_hot_caphigh --at vin_fs=0.5 -j 3 --out build/crossings/macro_locked; \
+	  signoff sim $(CONFIG) modulator_dc --corner ff_hot --at vdd=1.14 --at vin_fs=0.5 --out build/crossings/macro_ff_low ) 2>&1 | tee $(RECORDS)/crossings.txt
 
 plots:
 	$(PYTHON) tools/plots.py
@@ -47,5 +53,5 @@ cm-kick:
 
 trim-direction:
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0 --at test=1 --at trim_sign=0,1 --at trim_magnitude=15 --at record_clocks=480 \
-		--out build/trim_direction 2>&1 | tee $(RECORDS)/trim_direction_480_clocks.txt
+	( signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0 --at test=1 --at trim_sign=0,1 --at trim_magnitude=0,15 -j 3 --out build/trim_direction; \
+	  signoff sim $(CONFIG) ota1_offset --corner tt --samples 0 --out build/trim_direction_offset ) 2>&1 | tee $(RECORDS)/trim_direction.txt

@@ -122,3 +122,26 @@ More gmin and source steps broke the held operating points
   After the int2 loop bench's held operating point failed to converge at tt, the .op benches were given 100 gmin
   and 100 source steps. The offset bench then failed in most mismatch samples, and some converged to a CMFB node
   near 6 V, so the change was taken back. The int2 loop at tt stays on the pending list.
+
+Trim direction read backwards from the start state
+  A test-mode run at code +15 with trim[4] = 0 counted fewer ones than code 0, and a bench-only source of +5 mV in
+  series with ota1's positive input gave a weighted density of -0.0106, both against a charge-balance reading of
+  sc1. The circuit was not at fault. The transient starts from an operating point in which .ic holds the OTA
+  inputs at VCMI, so any offset, trimmed or planted, drives y1 to the rail there (y1p - y1n = +1.05 V for +5 mV).
+  The loop then spends the first clocks working that charge off integrator 1, and the second-order loop overshoots
+  into the counted window, which moved the 128-clock count by more than the step it was meant to show. With the
+  offset stepped in after the start, integrator 1 alone (DAC decision held alternating, input shorted) ramped by
+  +0.635 mV a clock for +5 mV, as charge balance predicts (+0.625). modulator_dc now also starts y1 and y2 at 0.60 V,
+  and modulator_dc prints a density corrected by the change of integrator 1's state over the counted clocks, which
+  no start state can bias. With that start at tt: +5 mV gives +0.0101 (corrected +0.0102), -5 mV gives -0.0106
+  (-0.0102), and code 15 gives +0.0221 with trim[4] = 0 and -0.0221 with trim[4] = 1 (corrected +/-0.0216). So
+  trim[4] = 1 lowers the count of ones, as the pin is defined, and the circuit and ota1_offset's reading stay as
+  they were.
+
+Boosted level tied to the cap corner
+  The MOS dummies that bring every boosted net to the same gate load do not follow the MIM corner, whereas Cb does,
+  so k spread from the cap corners alone. vboost_min was met by 4.9 mV at ss_cold_caplow and vboost_max by 10.2 mV
+  at ff_hot_caphigh. The dummies are now MIM capacitors of the same lift charge (1.485 fF a um of gate width between
+  1.2 and 1.7 V, measured on the kit model), so most of each net's load follows Cb. The same boost bench then gives
+  1.6157 V at ss_cold_caplow (15.7 mV margin), 1.8742 V at ff_hot_caphigh (25.8 mV margin) and a stress of 1.9115 V
+  (was 1.9241 V), with tt unchanged at 1.7408 V. The total load on each net is the same, so the pump energy is too.

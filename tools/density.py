@@ -15,15 +15,19 @@ class DensityError(Exception):
     pass
 
 
-def falling_edges(time, clock, threshold):
-    """Times at which the clock crosses threshold going down, interpolated."""
+def crossings(time, clock, threshold, rising=False):
+    """Times at which the clock crosses threshold, going up or down, interpolated."""
     time, clock = np.asarray(time, float), np.asarray(clock, float)
     if time.size < 2 or time.size != clock.size:
         raise DensityError("clock and time vectors are empty or of unequal length")
     above = clock > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, clock, threshold):
+    return crossings(time, clock, threshold)
 
 
 def sample_bits(time, clock, dout, threshold):

@@ -1,11 +1,13 @@
 """Whole macro on transistors for 160 clocks at a DC input: density error and power."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import charge_balance
 import density
 import rawfile
 import spicerun
@@ -15,6 +17,15 @@ CLOCKS = density.SETTLE + density.COUNT
 # pin probe: pin node
 POWER_PINS = {"vsense_vdd": "vdd", "vsense_refp": "refp", "vsense_refn": "refn", "vsense_ibias": "ibias"}
 TRACES = ["clk", "dout", "xdut.y1p", "xdut.y1n", "xdut.y2p", "xdut.y2n", "xdut.g1", "xdut.vcmi", "xdut.vcmo"]
+INTEGRATORS = ["y1p", "y1n", "y2p", "y2n"]
+SETTLE_WINDOW = 20e-9
+# The run goes a little past the last counted clock, so the rise of clk that ends its phase 2 is in the record.
+OVERRUN = 5e-9
+# trtol 14 (7 by default) doubles the truncation error allowed in a step, which saves about a third of the time
+# points, nearly all in the 20 ns after each clock edge. Device bypass and a looser chgtol would save as much
+# again, but against a run at reltol 1e-4 they moved the power by up to 1 % and raised the y1 settling figures
+# tenfold, so they are left out.
+OPTIONS = "method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=14"
 
 DECK = """* whole macro at a DC input
 .include {header}
@@ -26,17 +37,125 @@ xdut vdd vss inp inn refp refn ibias clk test trim4 trim3 trim2 trim1 trim0 dout
 vsupply supply 0 {{vdd}}
 vtest test 0 {{vdd*test_level}}
 * The transient starts from the nominal common mode: OTA inputs at VCMI and CMFB nodes near their settled
-* levels, which .ic forces only in the initial operating point.
+* levels, which .ic forces only in the initial operating point. Both integrators start at zero state too,
+* because with the inputs forced alone any OTA offset or trim code drove y1 to a rail in that operating point,
+* and working the charge off biased the count by more than a trim step.
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3 v(xdut.cmc1)=0.5 v(xdut.cmc2)=0.54
-.options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
++ v(xdut.y1p)=0.6 v(xdut.y1n)=0.6 v(xdut.y2p)=0.6 v(xdut.y2n)=0.6
+.options {options}
 .control
 save {saves}
 tran 10n {stop} 0 10n
+rusage all
 write modulator.raw
 quit
 .endc
 .end
 """
+
+
+class MeasureError(Exception):
+    pass
+
+
+def phase_ends(time, clock, threshold, start, stop):
+    """(end times, phase numbers) of the phases that begin in start..stop. Phase 1 (clk high) ends where clk falls
+    through threshold and phase 2 where it rises; a phase counts by its end, which lies a quarter period or more
+    after start and at most a quarter period after stop."""
+    try:
+        falls = density.crossings(time, clock, threshold)
+        rises = density.crossings(time, clock, threshold, rising=True)
+    except density.DensityError as error:
+        raise MeasureError(str(error)) from None
+    ends = np.concatenate([falls, rises])
+    phases = np.concatenate([np.ones(falls.size, int), np.full(rises.size, 2)])
+    inside = (ends >= start + PERIOD / 4) & (ends <= stop + PERIOD / 4)
+    order = np.argsort(ends[inside])
+    ends, phases = ends[inside][order], phases[inside][order]
+    expected = 2 * round((stop - start) / PERIOD)
+    if ends.size != expected:
+        raise MeasureError(f"{ends.size} phase ends between {start:.4g} s and {stop:.4g} s, {expected} expected")
+    return ends, phases
+
+
+def signals(time, *vectors):
+    time = np.asarray(time, float)
+    found = [np.asarray(vector, float) for vector in vectors]
+    if time.size < 2 or any(vector.size != time.size for vector in found):
+        raise MeasureError("time and node vectors are empty or of unequal length")
+    if not all(np.all(np.isfinite(vector)) for vector in (time, *found)):
+        raise MeasureError("a node vector holds a value that is not finite")
+    return time, found
+
+
+def last_points(time, ends):
+    """Index of the last time point at or before each phase end. A phase is read there rather than interpolated
+    at the crossing, because a long step across the clock edge would mix the next phase's response into it."""
+    if ends.size == 0 or ends[0] < time[0] or ends[-1] > time[-1]:
+        raise MeasureError("the record does not cover every phase end")
+    return np.searchsorted(time, ends, side="right") - 1
+
+
+def settle_changes(time, positive, negative, ends, window=SETTLE_WINDOW):
+    """Common-mode and differential change of a pair over the last window of each phase (end minus start)."""
+    time, (positive, negative) = signals(time, positive, negative)
+    last = last_points(time, ends)
+    if time[last[0]] - window < time[0]:
+        raise MeasureError("the record does not cover the settling window of every phase")
+    if np.any(np.diff(ends) <= window):
+        raise MeasureError(f"a phase is shorter than the {window * 1e9:.0f} ns settling window")
+    common = (positive + negative) / 2
+    difference = positive - negative
+    changes = []
+    for trace in (common, difference):
+        changes.append(trace[last] - np.interp(time[last] - window, time, trace))
+    return changes[0], changes[1]
+
+
+def worst(values, ends, phases, phase):
+    """(largest magnitude, its clock index) among the values of one phase."""
+    chosen = np.nonzero(phases == phase)[0]
+    if chosen.size == 0:
+        raise MeasureError(f"no phase {phase} end to measure")
+    index = chosen[np.argmax(np.abs(values[chosen]))]
+    return float(abs(values[index])), int(round(ends[index] / PERIOD - (0.5 if phase == 1 else 1.0)))
+
+
+def end_levels(time, trace, ends, phases):
+    """{phase: (lowest, highest)} of a node at the ends of the phases."""
+    time, (trace,) = signals(time, trace)
+    levels = trace[last_points(time, ends)]
+    found = {}
+    for phase in (1, 2):
+        chosen = levels[phases == phase]
+        if chosen.size == 0:
+            raise MeasureError(f"no phase {phase} end to measure")
+        found[phase] = (float(chosen.min()), float(chosen.max()))
+    return found
+
+
+def integrators(vectors, vdd, start=density.SETTLE * PERIOD, stop=CLOCKS * PERIOD):
+    """Peak distance from 0.6 V, phase-end levels and y1 settling changes of the integrator outputs over the
+    counted clocks."""
+    time, traces = signals(rawfile.need(vectors, "time"), *(rawfile.need(vectors, f"xdut.{name}") for name in INTEGRATORS))
+    traces = dict(zip(INTEGRATORS, traces))
+    counted = (time >= start) & (time <= stop)
+    peaks = {name: float(np.max(np.abs(trace[counted] - 0.6))) for name, trace in traces.items()}
+    ends, phases = phase_ends(time, rawfile.need(vectors, "clk"), vdd / 2, start, stop)
+    levels = {name: end_levels(time, trace, ends, phases) for name, trace in traces.items()}
+    common, difference = settle_changes(time, traces["y1p"], traces["y1n"], ends)
+    settling = {(kind, phase): worst(values, ends, phases, phase)
+                for kind, values in (("common mode", common), ("differential", difference)) for phase in (1, 2)}
+    return peaks, levels, settling
+
+
+def transient_counts(output):
+    """Time points, rejected steps and iterations that rusage printed, as a report line, or None."""
+    found = {key: re.search(rf"(?m)^{key} = (\d+)", output) for key in ("Accepted timepoints", "Rejected timepoints", "Transient iterations")}
+    if not all(found.values()):
+        return None
+    accepted, rejected, iterations = (int(match[1]) for match in found.values())
+    return f"* ngspice transient: {accepted} time points, {rejected} rejected steps, {iterations} iterations"
 
 
 def average(time, values, start, stop):
@@ -59,8 +178,8 @@ def main():
                          + [f"i({probe})" for probe in POWER_PINS])
         deck = folder / "modulator.sp"
         deck.write_text(DECK.format(header=spicerun.environment("SIGNOFF_HEADER"), netlist=spicerun.environment("SIGNOFF_NETLIST"),
-                                    root=spicerun.ROOT, vin_fs=vin_fs, saves=saves, **mode, stop=f"{clocks * PERIOD:.6g}"))
-        _, cpu = spicerun.run(deck, folder / "modulator.log")
+                                    root=spicerun.ROOT, vin_fs=vin_fs, saves=saves, options=OPTIONS, **mode, stop=f"{clocks * PERIOD + OVERRUN:.6g}"))
+        output, cpu = spicerun.run(deck, folder / "modulator.log")
         vectors = rawfile.read(folder / "modulator.raw")
         time = rawfile.need(vectors, "time")
         bits = density.sample_bits(time, rawfile.need(vectors, "clk"), rawfile.need(vectors, "dout"), vdd / 2)
@@ -68,20 +187,35 @@ def main():
         start = density.SETTLE * PERIOD
         power = sum(average(time, rawfile.need(vectors, pin) * rawfile.need(vectors, f"i({probe})"), start, CLOCKS * PERIOD)
                     for probe, pin in POWER_PINS.items())
-        peaks = {name: float(np.max(np.abs(rawfile.need(vectors, f"xdut.{name}")[time >= start] - 0.6)))
-                 for name in ("y1p", "y1n", "y2p", "y2n")}
-    except (spicerun.SpiceError, rawfile.RawError, density.DensityError, ValueError) as error:
+        peaks, levels, settling = integrators(vectors, vdd)
+        clock = rawfile.need(vectors, "clk")
+        y1 = rawfile.need(vectors, "xdut.y1p") - rawfile.need(vectors, "xdut.y1n")
+        full_scale = float(np.mean(rawfile.need(vectors, "refp") - rawfile.need(vectors, "refn")))
+        balanced = charge_balance.corrected_density(bits, charge_balance.states(time, clock, y1, vdd / 2, CLOCKS), full_scale)
+    except (spicerun.SpiceError, rawfile.RawError, density.DensityError, MeasureError, charge_balance.BalanceError, ValueError) as error:
         print(f"modulator_dc: error: {error}", file=sys.stderr)
         return 1
     print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}, vin_fs {vin_fs:g}, test {mode['test']}, trim4 {mode['trim_sign']} "
           f"magnitude {mode['trim_magnitude']}: {bits.size} clocks, {int(bits.sum())} ones, ngspice CPU {cpu:.1f} s")
+    if counts := transient_counts(output):
+        print(counts)
     print("* integrator swing from 0.6 V after settling: " + ", ".join(f"{name} {value * 1e3:.1f} mV" for name, value in peaks.items()))
+    print(f"* integrator levels at the phase ends of clocks {density.SETTLE} to {CLOCKS} (switch window 0.25 to 0.75 V):")
+    for name, found in levels.items():
+        print(f"*   {name}: end of phase 1 {found[1][0]:.4f} to {found[1][1]:.4f} V, end of phase 2 {found[2][0]:.4f} to {found[2][1]:.4f} V")
+    print(f"* y1 change over the last {SETTLE_WINDOW * 1e9:.0f} ns of each phase, clocks {density.SETTLE} to {CLOCKS}:")
+    for (kind, phase), (value, clock) in settling.items():
+        print(f"*   {kind}, phase {phase}: worst {value * 1e3:.4f} mV (clock {clock})")
     if clocks > CLOCKS:
         tail = bits[density.SETTLE:]
         print(f"* plain density over clocks {density.SETTLE} to {bits.size}: {2 * tail.mean() - 1:.5f} ({int(tail.sum())} ones of {tail.size})")
+    print(f"* density corrected by the change of integrator 1 over the counted clocks: {balanced:.5f}")
     print(f"density = {measured:.5f}")
     print(f"density_error_pct = {density.error_pct(measured, vin_fs):.4f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    print(f"y1_cm_settle_mv = {max(settling[('common mode', 1)][0], settling[('common mode', 2)][0]) * 1e3:.4f}")
+    print(f"y1_diff_settle_mv = {max(settling[('differential', 1)][0], settling[('differential', 2)][0]) * 1e3:.4f}")
+    print(f"balanced_density = {balanced:.5f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -2,12 +2,14 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import loop_bench
 import macro_netlist
 import netlist
+import rawfile
 import spicerun
 
 DECK = """* ota1 input noise in phase 2
@@ -34,13 +36,39 @@ op
 let cm_out = (v(y1p) + v(y1n))/2
 print cm_out
 * A linear sweep ends exactly on the band edge, which a decade sweep misses.
-noise v(y1p,y1n) vnoise lin 780 10 7.8k
+* The last argument makes ngspice integrate every noise source on its own, referred to the input.
+noise v(y1p,y1n) vnoise lin 780 10 7.8k 1
 setplot noise2
 print inoise_total
+write noise2.raw
 quit
 .endc
 .end
 """
+
+
+def contributors(vectors):
+    """[(device, input-referred rms)] of every noise device, largest first, from the integrated plot. Each device
+    has a total and one vector for each of its sources (device_id, device_1overf and so on)."""
+    prefix = "inoise_total"
+    names = {name[len(prefix) + 1:]: name for name in vectors if name[:len(prefix) + 1] in (prefix + "_", prefix + ".")}
+    # ngspice joins a resistor's sources with _ (r1_thermal) and a MOSFET's with . (m1.id)
+    devices = [name for name in names if any(other.startswith((name + "_", name + ".")) for other in names)]
+    if not devices:
+        raise netlist.NetlistError("the integrated noise plot holds no device totals")
+    found = [(device, float(vectors[names[device]][0])) for device in devices]
+    if not all(math.isfinite(value) and value >= 0 for _, value in found):
+        raise netlist.NetlistError("a device's integrated noise is negative or not finite")
+    return sorted(found, key=lambda item: -item[1])
+
+
+def label(device):
+    """xota1.xm3 (pfet_01v8_lvt) for ngspice's m.xota1.xm3.msky130_fd_pr__pfet_01v8_lvt."""
+    _, _, path = device.partition(".")
+    if not path:
+        return device
+    inner = re.search(r"\.[a-z]sky130_fd_pr__(\w+)$", path)
+    return f"{path[:inner.start()]} ({inner[1]})" if inner else path
 
 
 def main():
@@ -61,12 +89,18 @@ def main():
         total = float(output.split("inoise_total = ")[1].split()[0])
         if not math.isfinite(total) or total <= 0:
             raise netlist.NetlistError(f"inoise_total is {total}, which no real circuit gives")
-    except (spicerun.SpiceError, netlist.NetlistError, IndexError, ValueError) as error:
+        ranked = contributors(rawfile.read(folder / "noise2.raw"))
+    except (spicerun.SpiceError, netlist.NetlistError, rawfile.RawError, IndexError, ValueError) as error:
         print(f"ota1_noise: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point "
           f"(ngspice has no periodic noise analysis), ngspice CPU {cpu:.1f} s")
+    covered = sum(value ** 2 for _, value in ranked)
+    print(f"* noise by device, 10 largest of {len(ranked)}, input-referred, 10 Hz to 7.8 kHz "
+          f"(all devices together {math.sqrt(covered) * 1e6:.3f} uV rms):")
+    for device, value in ranked[:10]:
+        print(f"* noise {label(device)}: {value * 1e6:.3f} uV rms, {100 * value ** 2 / total ** 2:.1f} % of the power")
     print(f"vn_rms_uv = {total * 1e6:.3f}")
     return 0
 
