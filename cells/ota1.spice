@@ -6,21 +6,23 @@ xtail tail ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.
 
 * INPUT PAIR
 * The pair bulk is on vdd. Its body effect lifts the tail node, which keeps the pair saturated at ff_hot.
-xm1a xp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; near weak inversion, flicker area
-xm2a xn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm2b xn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm1b xp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm1a xp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; near weak inversion, flicker area
+xm2a xn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xm2b xn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xm1b xp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * FIRST-STAGE LOADS
-* Each finger is split in two, and the Miller capacitor returns to the low-impedance tap (xqp, xqn).
-xl1a xp mid xqp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 ; same finger as stage 2
-xl1ab xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl2a xn mid xqn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl2ab xqn mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl2b xn mid xqn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl2bb xqn mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl1b xp mid xqp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
-xl1bb xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8
+* Each finger is split in two, and the Miller capacitor returns to the low-impedance tap (xqp, xqn). The
+* split finger has the W/L of a second-stage finger. Its area is set by flicker noise, and most of it is in
+* the lower device, because gate area on the tap lowers the phase margin.
+xl1a xp mid xqp vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl1ab xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8 ; W/L 0.5 with the upper device
+xl2a xn mid xqn vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl2ab xqn mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl2b xn mid xqn vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl2bb xqn mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl1b xp mid xqp vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
+xl1bb xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=8 mult=8
 
 * FIRST-STAGE COMMON MODE
 * PMOS with its gate on vss and its well on mid. An NMOS with its gate on vdd was tried and
@@ -45,36 +47,36 @@ xi0p t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * TRIM HALF UNITS
 * Each bit has two equal groups of half units. A clear bit feeds one group to each load, and a set
 * bit sends both groups to the side node, so the summed load current does not depend on the code.
-xu0a0 a0 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half unit, about 0.09 uA
-xu0b0 b0 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1a0 a1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1a1 a1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1b0 b1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1b1 b1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a0 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a1 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a2 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a3 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b0 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b1 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b2 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b3 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a0 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a1 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a2 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a3 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a4 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a5 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a6 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a7 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b0 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b1 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b2 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b3 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b4 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b5 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b6 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b7 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu0a0 a0 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half unit, about 0.1 uA
+xu0b0 b0 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1a0 a1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1a1 a1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1b0 b1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1b1 b1 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2a0 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2a1 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2a2 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2a3 a2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2b0 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2b1 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2b2 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2b3 b2 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a0 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a1 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a2 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a3 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a4 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a5 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a6 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3a7 a3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b0 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b1 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b2 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b3 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b4 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b5 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b6 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3b7 b3 ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRIM STEERING
 * PMOS switches, because an NMOS switch with its source near 0.55 V has too little gate drive at 1.14 V.
@@ -99,18 +101,15 @@ xsn xn trim4 side vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2
 xsp xp t4b side vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SECOND STAGE
-* The second stage, the first-stage loads and the replica use one NMOS finger, so their current
-* ratios hold at every corner and the replica predicts cmc. Each m is repeated as mult, because the
-* kit mismatch model otherwise draws m fingers as one finger.
+* The common-source devices have the W/L of the split load finger, so their current ratio holds at every
+* corner. Each m is repeated as mult, because the kit mismatch model otherwise draws m fingers as one finger.
 xm5p outp xp q5p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
 xm5pb q5p xp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
-xm6p outp cmc q6p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9 mult=9 ; CMFB device
-xm6pb q6p cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9 mult=9
+xm6p outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.958 as=1.958 pd=14.08 ps=14.08 ; CMFB device, small gate load on cmc
 xm7p outp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=9 mult=9
 xm5n outn xn q5n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
 xm5nb q5n xn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
-xm6n outn cmc q6n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9 mult=9
-xm6nb q6n cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=9 mult=9
+xm6n outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.958 as=1.958 pd=14.08 ps=14.08
 xm7n outn ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=9 mult=9
 
 * MILLER COMPENSATION
@@ -120,30 +119,33 @@ xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; Cc 3.9 pF
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * CMFB REFERENCE
-* A replica of one second-stage slice is held at vcmo by a slow amplifier, and its CMFB gate
-* gives vref. A plain diode replica was off by up to 77 mV because its drain sat far from 0.60 V.
-xr7 rd ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/9 of the load
-xr5 rd mid q5r vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xr5b q5r mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
-xr6 rd vref q6r vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xr6b q6r vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa7 nb ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; amplifier bias, about 0.07 uA
+* A slow amplifier sets vref so that the mean output common mode equals vcmo. Each output has its own pair
+* and tail against vcmo, so a differential swing moves both pair currents oppositely and leaves the balance
+* at the true common mode. The switched capacitors refresh the CMFB level in about two clocks, and the
+* amplifier integrates on 0.45 pF, a few times slower.
+xa7 nb ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; amplifier bias, about 0.05 uA
 xa8 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa9 atail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1 ad rd atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low gm, large area
-xa2 vref vcmo atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa9p atailp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa9n atailn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa1p ad outp atailp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pair on outp, low gm
+xa2p vref vcmo atailp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1n ad outn atailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2n vref vcmo atailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3 ad ad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa4 vref ad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca rd vref sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; Miller, dominant pole
-xcb vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; absorbs the phase 1 kicks
+* The integrating capacitor is split between the rails, so vref powers up near half of vdd. Held at vss it
+* started at 0 V, and the first phase-2 transfer of the switched capacitors pulled cmc to -0.18 V, which put
+* 2.04 V across the CMFB switches at ff_hot_caphigh.
+xcbl vref vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 ; integrating, lower half
+xcbh vref vdd sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 ; integrating, upper half
 
 * SC CMFB
 * The sense side (cms) and the gate side (cmc) are separate ports, joined at the level above, so a bench can
 * open the common-mode loop between them.
 xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; sense
 xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; switched
-xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; switched, equal to the sense capacitor
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xs1a rtp g1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit switch
 xs1b rbp g1 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1c rtn g1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -165,8 +167,8 @@ cbccp outp vss 117.0f
 cbccn outn vss 117.0f
 cbcsp outp vss 6.2f
 cbcsn outn vss 6.2f
-cbcrp rbp vss 3.1f
-cbcrn rbn vss 3.1f
+cbcrp rbp vss 6.2f
+cbcrn rbn vss 6.2f
 cbcfp mid vss 6.2f
 cbcfn mid vss 6.2f
 cbcb vref vss 13.8f
