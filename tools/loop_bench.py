@@ -12,7 +12,7 @@ import spicerun
 
 PERIOD = 500e-9
 SETTLE_CLOCKS = 16
-HELD = ["x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2"] + macro_netlist.GATES
+HELD = ["x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "xota1.vref"] + macro_netlist.GATES
 
 DECK = """* integrator {stage} loop in phase 2
 {head}

@@ -7,6 +7,7 @@ import spicerun
 
 TOP = spicerun.ROOT / "cells" / "boostmod.spice"
 GATES = ["g1", "g1d", "g1di", "g1ds", "g2", "g2d", "g2dp", "g2dn"]
+AMPLIFIER_OUTPUTS = ["xota1.vref"]
 
 
 def head():
@@ -49,7 +50,8 @@ def holds(nodes):
     otherwise shunt the capacitive CMFB and summing nodes."""
     lines = []
     for node in nodes:
-        source = f"hold_{node}"
+        label = name(node)
+        source = f"hold_{label}"
         if node.startswith("cmc"):
             stage = node[3:]
             # The CMFB hold trims itself until the DC output common mode equals the settled mean of the running
@@ -59,18 +61,27 @@ def holds(nodes):
                       f"bsense_{node} sense_{node} 0 v = (v(y{stage}p) + v(y{stage}n))/2",
                       f"eservo_{node} {source} base_{node} sense_{node} target_{node} 0"]
         else:
-            lines += [f"vhold_{node} {source} 0 dc 0"]
+            lines += [f"vhold_{label} {source} 0 dc 0"]
         if node in GATES:
-            lines += [f"rhold_{node} {node} {source} 1e12 noisy=0"]
+            lines += [f"rhold_{label} {node} {source} 1e12 noisy=0"]
         else:
-            lines += [f"rhold_{node} {node} choke_{node} 1e12 noisy=0", f"lhold_{node} choke_{node} {source} 1meg"]
+            lines += [f"rhold_{label} {node} choke_{label} 1e12 noisy=0", f"lhold_{label} choke_{label} {source} 1meg"]
     return "\n".join(lines)
+
+
+def name(node):
+    """A held node's name in element and vector names; an inner node of a block (xota1.vref) loses its dot."""
+    return node.replace(".", "_")
 
 
 def hold_resistance(node):
     """1 MOhm beats gmin on a floating node (R5). A boosted gate needs 10 Ohm, because at DC its driver's output
-    stage ties it to vdd through a few kOhm, and the hold must win within 20 mV (R4)."""
-    return "10" if node in GATES else "1e6"
+    stage ties it to vdd through a few kOhm, and the hold must win within 20 mV (R4). The CMFB reference of ota1 is
+    the output of an integrating amplifier, which rails at DC unless the output common mode equals vcmo exactly, and
+    through 1 MOhm it pulled its hold 5 to 7 mV away, so it is held through 1 kOhm (its bias is 0.05 uA)."""
+    if node in GATES:
+        return "10"
+    return "1e3" if node in AMPLIFIER_OUTPUTS else "1e6"
 
 
 def hold_control(nodes, stop, period):
@@ -79,9 +90,10 @@ def hold_control(nodes, stop, period):
     starts from its mean over the whole last clock and is servoed to the output common mode of that clock."""
     lines = []
     for node in nodes:
+        label = name(node)
         start, end = (stop - period, stop) if node.startswith("cmc") else (stop - 0.4 * period, stop - 0.06 * period)
-        lines += [f"meas tran level_{node} avg v({node}) from={start:.6g} to={end:.6g}",
-                  f"alter @vhold_{node}[dc] = level_{node}", f"alter rhold_{node} = {hold_resistance(node)}"]
+        lines += [f"meas tran level_{label} avg v({node}) from={start:.6g} to={end:.6g}",
+                  f"alter @vhold_{label}[dc] = level_{label}", f"alter rhold_{label} = {hold_resistance(node)}"]
         if node.startswith("cmc"):
             lines += [f"meas tran output_{node} avg v(sense_{node}) from={start:.6g} to={end:.6g}",
                       f"alter @vtarget_{node}[dc] = output_{node}", f"alter eservo_{node} gain = 10"]
@@ -90,8 +102,8 @@ def hold_control(nodes, stop, period):
 
 def held_print(nodes):
     """Control lines that print each held node, and the source that holds it, at the operating point."""
-    return "\n".join(f"let held_{node} = v({node})\nprint held_{node}\nlet source_{node} = v(hold_{node})\nprint source_{node}"
-                     for node in nodes)
+    return "\n".join(f"let held_{name(node)} = v({node})\nprint held_{name(node)}\n"
+                     f"let source_{name(node)} = v(hold_{name(node)})\nprint source_{name(node)}" for node in nodes)
 
 
 def check_holds(values, sources, levels, nodes, tolerance):
@@ -99,7 +111,7 @@ def check_holds(values, sources, levels, nodes, tolerance):
     source other than a CMFB servo is off its settled level."""
     report, bad = [], []
     for node in nodes:
-        held, source, level = values.get(node), sources.get(node), levels.get(node)
+        held, source, level = values.get(name(node)), sources.get(name(node)), levels.get(name(node))
         if held is None or source is None or level is None:
             raise netlist.NetlistError(f"held node {node} was not reported")
         report.append(f"* held {node}: {held:.5f} V, hold source {source:.5f} V, settled mean {level:.5f} V")
