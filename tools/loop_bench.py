@@ -46,6 +46,8 @@ op
 {held_print}
 let cm_out = (v(y{stage}p) + v(y{stage}n))/2
 print cm_out
+let diff_out = v(y{stage}p) - v(y{stage}n)
+print diff_out
 
 alter @vloop_p[acmag] = 1
 alter @vloop_n[acmag] = 1
@@ -108,12 +110,13 @@ def main(argv=None):
         output, cpu = spicerun.run(deck, folder / "loop.log")
         report = macro_netlist.held_report(output, HELD)
         common_mode = macro_netlist.output_common_mode(output)
+        difference = macro_netlist.output_difference(output)
         (pm, unity), (cm_pm, cm_unity) = margins(folder)
     except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, IndexError, ValueError) as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, "
+    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, difference {difference * 1e3:.3f} mV, "
           f"unity gain {unity / 1e6:.2f} MHz differential, {cm_unity / 1e6:.2f} MHz common mode, ngspice CPU {cpu:.1f} s")
     print(f"pm_deg = {pm:.2f}")
     print(f"cm_pm_deg = {cm_pm:.2f}")

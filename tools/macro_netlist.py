@@ -8,6 +8,7 @@ import spicerun
 TOP = spicerun.ROOT / "cells" / "boostmod.spice"
 GATES = ["g1", "g1d", "g1di", "g1ds", "g2", "g2d", "g2dp", "g2dn"]
 AMPLIFIER_OUTPUTS = ["xota1.vref"]
+SERVOED_INPUTS = ["x1n"]
 
 
 def head():
@@ -60,6 +61,14 @@ def holds(nodes):
             lines += [f"vhold_{node} base_{node} 0 dc 0", f"vtarget_{node} target_{node} 0 dc 0",
                       f"bsense_{node} sense_{node} 0 v = (v(y{stage}p) + v(y{stage}n))/2",
                       f"eservo_{node} {source} base_{node} sense_{node} target_{node} 0"]
+        elif node in SERVOED_INPUTS:
+            stage = node[1]
+            # Each OTA input held alone left the difference of the two holds across the open-loop gain, which
+            # railed the outputs. This input is trimmed instead until the DC output difference equals its settled
+            # mean; a higher noninverting input raises the difference.
+            lines += [f"vhold_{node} base_{node} 0 dc 0", f"vtarget_{node} target_{node} 0 dc 0",
+                      f"bsense_{node} sense_{node} 0 v = v(y{stage}p) - v(y{stage}n)",
+                      f"eservo_{node} {source} base_{node} target_{node} sense_{node} 0"]
         else:
             lines += [f"vhold_{label} {source} 0 dc 0"]
         if node in GATES:
@@ -97,6 +106,9 @@ def hold_control(nodes, stop, period):
         if node.startswith("cmc"):
             lines += [f"meas tran output_{node} avg v(sense_{node}) from={start:.6g} to={end:.6g}",
                       f"alter @vtarget_{node}[dc] = output_{node}", f"alter eservo_{node} gain = 10"]
+        elif node in SERVOED_INPUTS:
+            lines += [f"meas tran output_{node} avg v(sense_{node}) from={start:.6g} to={end:.6g}",
+                      f"alter @vtarget_{node}[dc] = output_{node}", f"alter eservo_{node} gain = 1"]
     return "\n".join(lines)
 
 
@@ -108,14 +120,15 @@ def held_print(nodes):
 
 def check_holds(values, sources, levels, nodes, tolerance):
     """Lines that report each held node; raises when one is further than tolerance from its hold source, or a hold
-    source other than a CMFB servo is off its settled level."""
+    source other than a servo is off its settled level."""
     report, bad = [], []
     for node in nodes:
         held, source, level = values.get(name(node)), sources.get(name(node)), levels.get(name(node))
         if held is None or source is None or level is None:
             raise netlist.NetlistError(f"held node {node} was not reported")
         report.append(f"* held {node}: {held:.5f} V, hold source {source:.5f} V, settled mean {level:.5f} V")
-        if abs(held - source) > tolerance(node) or (not node.startswith("cmc") and abs(source - level) > tolerance(node)):
+        servoed = node.startswith("cmc") or node in SERVOED_INPUTS
+        if abs(held - source) > tolerance(node) or (not servoed and abs(source - level) > tolerance(node)):
             bad.append(f"{node} held at {held:.5f} V by a source at {source:.5f} V, settled at {level:.5f} V")
     if bad:
         raise netlist.NetlistError("hold off: " + "; ".join(bad))
@@ -133,6 +146,14 @@ def output_common_mode(output):
     if abs(common_mode - 0.6) > 0.010:
         raise netlist.NetlistError(f"output common mode at the operating point is {common_mode:.4f} V, not 0.60 V")
     return common_mode
+
+
+def output_difference(output):
+    """The diff_out that the bench printed at its operating point, in volts."""
+    try:
+        return float(output.split("diff_out = ")[1].split()[0])
+    except (IndexError, ValueError):
+        raise netlist.NetlistError("the bench printed no output difference at its operating point") from None
 
 
 def tolerance(node):

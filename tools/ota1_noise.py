@@ -35,6 +35,8 @@ op
 {held_print}
 let cm_out = (v(y1p) + v(y1n))/2
 print cm_out
+let diff_out = v(y1p) - v(y1n)
+print diff_out
 * A linear sweep ends exactly on the band edge, which a decade sweep misses.
 * The last argument makes ngspice integrate every noise source on its own, referred to the input.
 noise v(y1p,y1n) vnoise lin 780 10 7.8k 1
@@ -86,6 +88,7 @@ def main():
         output, cpu = spicerun.run(deck, folder / "noise.log")
         report = macro_netlist.held_report(output, held)
         common_mode = macro_netlist.output_common_mode(output)
+        difference = macro_netlist.output_difference(output)
         total = float(output.split("inoise_total = ")[1].split()[0])
         if not math.isfinite(total) or total <= 0:
             raise netlist.NetlistError(f"inoise_total is {total}, which no real circuit gives")
@@ -94,7 +97,7 @@ def main():
         print(f"ota1_noise: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point "
+    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point (output difference {difference * 1e3:.3f} mV) "
           f"(ngspice has no periodic noise analysis), ngspice CPU {cpu:.1f} s")
     covered = sum(value ** 2 for _, value in ranked)
     print(f"* noise by device, 10 largest of {len(ranked)}, input-referred, 10 Hz to 7.8 kHz "
