@@ -155,22 +155,4 @@ xs2b rbp g2 cms vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xs2c rtn g2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2d rbn g2 cms vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-* Each MIM bottom plate is estimated at 3 % of its capacitor.
-cwop outp vss 20f
-cwon outn vss 20f
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwcms cms vss 5f
-cwref vref vss 5f
-cbccp outp vss 117.0f
-cbccn outn vss 117.0f
-cbcsp outp vss 6.2f
-cbcsn outn vss 6.2f
-cbcrp rbp vss 6.2f
-cbcrn rbn vss 6.2f
-cbcfp mid vss 6.2f
-cbcfn mid vss 6.2f
-cbcb vref vss 13.8f
-
 .ends ota1

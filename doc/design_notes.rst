@@ -145,3 +145,98 @@ Boosted level tied to the cap corner
   1.2 and 1.7 V, measured on the kit model), so most of each net's load follows Cb. The same boost bench then gives
   1.6157 V at ss_cold_caplow (15.7 mV margin), 1.8742 V at ff_hot_caphigh (25.8 mV margin) and a stress of 1.9115 V
   (was 1.9241 V), with tt unchanged at 1.7408 V. The total load on each net is the same, so the pump energy is too.
+
+OTA1 output common mode 11 to 15 mV off at ss_cold and in mismatch
+  The replica, not the charge injection of the CMFB switches, set the error. In the offset bench at ss_cold,
+  sample 1, the output common mode settled at 0.6130 V against VCMO at 0.5998 V. Of the 13.2 mV, the CMFB node sat
+  11.0 mV above the replica's vref (replica mismatch), switch injection gave -2.2 mV and the replica amplifier's
+  offset -1.5 mV. The replica was one ninth of a slice in single small fingers, whose threshold mismatch landed on
+  vref directly and was doubled by the xm5 to xm6 current ratio. The replica is gone, and the reference amplifier
+  now compares outp and outn with VCMO.
+
+Split-pair sensing on one tail read the wrong common mode
+  The first output-sensing amplifier put one device on outp and one on outn against two on VCMO, on one tail. The
+  outputs settled 8 mV low (0.5917 V at ss_cold), because a weak-inversion pair on a shared tail balances the sum
+  of exponentials of the two outputs, which a differential swing drags. Each output now has its own pair and tail
+  against VCMO, and the two odd transfer functions cancel at the true common mode.
+
+CMFB amplifier too slow for the offset bench
+  With 0.9 pF integrating, ss_cold sample 12 read 0.6096 V after the bench's 30 settling clocks and 0.6026 V after
+  60, because vref starts railed. The integrating capacitor was halved to 0.45 pF. The amplifier's own offset then
+  left ff_hot sample 1 at 0.5899 V, 10.1 mV from 0.60 V, so its pairs and mirror were enlarged from 2/4 um to 4/8 um
+  to halve their threshold mismatch.
+
+CMFB node too heavy
+  The stacked nine-finger CMFB devices put about 0.65 pF on cmc against 0.4 pF of sense capacitance, which divided
+  the sensed common mode by about three and left the loop creeping through each phase. They are now one
+  w = 6.75 um, l = 1.5 um device a side, and the switched capacitor equals the sense capacitor. A w = 4.5 um,
+  l = 1 um device was tried first, but its flicker noise gave 2.5 uV a device at ff_hot.
+
+First-stage loads dominated the noise
+  At ff_hot the eight NMOS load devices gave 87 % of the 19.47 uV in band (6.3 to 6.6 uV each, nearly all
+  flicker), the pair 3.2 uV a device. The loads keep their W/L of 0.5, so their current ratio with the second
+  stage holds, but grow in area, with most of it in the lower device of each split finger, since gate area on the
+  Miller tap cost phase margin (upper 4.5/7.5 with lower 4.5/1.5 gave 38.4 deg). The pair was doubled to
+  w = 120 um. The bench then gives 8.68 uV at ff_hot and 4.37 uV at tt.
+
+Trim range fell with the wider pair
+  Doubling the pair raised its transconductance, which cut the trim range to 7.39 mV at ss_cold (9 of 20 samples
+  under 7.5 mV). The half units were shortened from l = 4.1 um to 3.75 um, which restored 8.05 mV.
+
+CMFB switches overstressed at power-up
+  With the lighter CMFB node and vref starting at 0 V, the first phase-2 transfer of the switched capacitors
+  pulled cmc to -0.18 V while g2 was boosted, so xs2d saw 2.04 V at ff_hot_caphigh. The CMFB amplifier's
+  integrating capacitor is now split between vss and vdd, so vref powers up near half of vdd, and the worst stress
+  in the boost bench is the boosted level itself (1.883 V).
+
+Code -15 operating point converged on a false state
+  In ota1_offset the operating point at code -15 failed every gmin and source step at a servo gain of 30, and
+  ngspice fell back to a transient op, which settled at an output common mode of 0.464 V and an offset of 275 mV.
+  Walking the code there step by step did not help, because each op starts again from scratch, nor did a DC sweep
+  of trim[4] from code +15, which stalled. The two range visits now run at a servo gain of 1 (the reading is then
+  within 0.1 %), and the bench fails whenever an operating point falls back to a transient op.
+
+Held OTA inputs railed the outputs
+  The .op benches held both OTA inputs through 1 MOhm at their separate settled means. Any difference between the
+  two means that did not match the OTA's offset appeared across the open-loop gain, which at ff_hot put y1p at
+  0.154 V and y1n at 1.039 V in the noise bench. The negative input is now held as before and the positive one is
+  servoed until the DC output difference equals its settled mean, and the benches print that difference.
+
+Integrating CMFB amplifier railed at the operating point
+  With its output free, the CMFB reference amplifier integrated the small output common-mode error of the held
+  operating point to a rail, and the common-mode loop gain at 1 kHz came out with a phase of 180 degrees, which
+  the margin routine turned into 456 degrees. vref is now held at its settled level through 1 kOhm and a choke, like
+  the other held nodes (through 1 MOhm the amplifier pulled it 5 to 7 mV away).
+
+A series cut resistor stalled the loop benches
+  To take the boost drivers out of the linearised deck, a resistor was put between each driver and its gate net,
+  to be opened before the .op. At 0.01 Ohm the ss_cold transient did not finish 2 clocks in 300 s. At 1 Ohm ss_cold
+  ran, but at ff_hot the transient needed 28 Newton iterations a time point and the operating point came out with
+  the OTA input holds 24 to 44 mV off. The int2 loop at tt stays open; the drivers must be left out of a second
+  deck instead.
+
+Looser tolerances faked the settling and the power
+  Device bypass and chgtol = 1e-13 would have cut modulator_dc's CPU by 60 %, but against a run at reltol 1e-4 they
+  raised the worst differential y1 settling tenfold (0.053 mV against 0.0042 mV) and moved the power by up to
+  1.4 %. Only trtol = 14 was kept, which holds the power within 0.1 % and the settling figures within 10 %, and
+  saves about 30 % of the CPU at ss_cold (434.6 s to 305.0 s at equal load).
+
+Phase-end reading picked up the next phase
+  With longer time steps, one step spanned the clock edge at ss_cold, so interpolating y1 at the crossing mixed
+  the next phase into the differential settling figure (0.0507 mV against 0.0123 mV). Each phase is now read at
+  the last time point before its clock crossing.
+
+Layout: every device drawn on one spot
+  The kit's MOS generator resets the box to the origin before drawing, so every device landed on the others. Each
+  device is now drawn in its own cell and placed by its origin.
+
+Layout: design-rule slips
+  Snapping both corners of a via box to the 5 nm grid gave 0.255 um, under the via1 minimum, so the centre is
+  snapped first. The tap ring's side contacts overlapped those of its bars (mcon.1) and now stop 0.6 um short. The
+  pair ring's n-well came within 0.9 um of the next well (nwell.2a needs 1.27 um), so the next row starts 2.5 um
+  above the ring. A trunk for a port with one strap was under the met3 minimum area, and vias of one net 0.45 um
+  apart on a 0.3 um trunk left notches (met3.2), so trunks are now at least 1 um long and as wide as the pads.
+
+Layout: long straps
+  With the rows aligned on the left, every strap ran the full width and the extracted wiring came to 3.4 pF (xp
+  236 fF). Rows now end beside the trunks, which gives 2.5 pF (xp 164 fF).

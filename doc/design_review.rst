@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before circuit work, by readers who had no part in it and were given only the
 requirements and the plan. Each row below is a failing case that the review showed, with the fix taken into the
-design and the test or run that now covers it. R1 to R9 come from the first round, C1 and C2 from the second.
+design and the test or run that now covers it. R1 to R9 come from the first round, C1 and C2 from the second,
+and D1 to D8 from a review of the first transistor-level runs.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +90,57 @@ design and the test or run that now covers it. R1 to R9 come from the first roun
      - trim[4] = 1 lowers the count of ones. In ota1 it acts as if magnitude times the step were subtracted from
        (inp - inn), and ota1_offset searches with that reading.
      - ``tests/test_ota1_offset.py`` (search on a known offset law); ``make trim-direction`` (the whole macro in
-       test mode at codes +15 and -15, recorded in doc/records). Over 448 counted clocks at tt the density moved
-       the wrong way and by a third of the expected step, so the check is open on the pending list; the engine and the
-       model take the reading only once the macro shows it.
+       test mode at tt, codes 0, +15 and -15, with ota1_offset at tt, recorded in doc/records). Code -15 gives a
+       weighted density of -0.0216 (charge-balance reading -0.0217), against -0.0212 from the 10.58 mV range that
+       ota1_offset measures.
+   * - D1
+     - Test-mode runs and a 5 mV source at ota1's input moved the density against the documented trim polarity and
+       by the wrong amount.
+     - high
+     - The circuit was right. The start state was not: with only the OTA inputs forced in the initial operating
+       point, any offset drove y1 to a rail, and working that charge off biased the 128-clock count. modulator_dc
+       now starts both integrators at zero state and prints a density corrected by integrator 1's change over the
+       counted clocks. trim[4] = 1 lowers the count of ones.
+     - ``make trim-direction`` (recorded); ``tests/test_charge_balance.py``.
+   * - D2
+     - ota1's output common mode sat 11 to 15 mV off at ss_cold and in half the mismatch samples, so those samples
+       and the ss_cold loop and noise rows were never measured.
+     - high
+     - The replica slice was the cause (11.0 mV of 13.2 mV). The CMFB reference amplifier now senses outp and
+       outn against VCMO, each through its own pair and tail, with devices large enough for about 2 mV of offset.
+     - ``ota1_offset`` at ss_cold and ff_hot, 20 samples each, all measured; the 10 mV check is unchanged.
+   * - D3
+     - ota1's common mode crept through every phase, because the CMFB node carried 0.65 pF of gates against
+       0.4 pF of sense capacitance.
+     - medium
+     - One smaller CMFB device a side and a switched capacitor equal to the sense capacitor. Partly met: most
+       clocks settle to about 0.1 mV, but the worst clock still moves 0.7 to 1.6 mV in the last 20 ns.
+     - modulator_dc prints ``y1_cm_settle_mv`` and ``y1_diff_settle_mv`` with the worst clock, every run.
+   * - D4
+     - ota1_noise was 19.5 uV at ff_hot.
+     - medium
+     - The first-stage loads gave 87 % of it. They grew in area at the same W/L and the pair doubled in width.
+       The benches' operating point also railed the outputs, which is repaired (see the design notes).
+     - ``ota1_noise`` prints its ten largest contributors; ``ota1_alone`` on the extracted layout.
+   * - D5
+     - int2_loop at tt does not converge, because a 10 Ohm hold fights each boost driver's output stage.
+     - medium
+     - Not fixed. Cutting the drivers with a series resistor stalled or corrupted the transient; the drivers must
+       leave a second, linearised deck. The row stays on the pending list.
+     - ``int2_loop`` at every corner in CI.
+   * - D6
+     - input_cm_startup was 45 mV at ss_cold.
+     - medium
+     - Re-measured after D2 and D3 with no other change: 19.4 mV, and 17.0 mV with vref powering up at mid-supply.
+     - Own row ``input_cm_startup``.
+   * - D7
+     - The swing record gave only instantaneous peaks, spikes included.
+     - low
+     - modulator_dc prints the lowest and highest level of each integrator output at the end of each phase.
+     - ``make swing`` (recorded).
+   * - D8
+     - vboost_min and vboost_max were met by 5 and 10 mV only, because the MOS dummies on the boosted nets did not
+       follow the MIM corner.
+     - low
+     - The dummies are MIM capacitors of the same lift charge, at no pump energy. The margins are 13 and 17 mV.
+     - ``vboost_min``, ``vboost_max`` and ``device_stress`` at all five corners.

@@ -1,14 +1,14 @@
 # SIZES
-set pair {w 10 l 1.5 fingers 6}        ;# each of the four 60 um devices
-set load {w 1.5 l 1.5 m 8}
-set stage2 {w 1.5 l 1.5 m5 18 m6 9}
+set pair {w 10 l 1.5 fingers 12}       ;# each of the four 120 um devices
+set load {w 4.5 l 1.5 l_lower 7.5 m 8 strip 4}
+set stage2 {w 1.5 l 1.5 m5 18 w6 6.75}
 set mirror {w 10 l 2 tail 10 bias 2 wout 9 out 9}
 set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
 set cmsplit {w 0.42 l 4 cap 10}
-set trim {w 0.42 l 4.1 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
-set cmref {w7 9 l7 2 wr 1.5 lr 1.5 r5 2 r6 1 wa 4 la 4 wl 2 wb 0.42 lb 4 cap 15}
-set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 7}
+set trim {w 0.42 l 3.75 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
+set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5}
+set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
 
 source [file join [file dirname [info script]] route.tcl]
 
@@ -35,14 +35,25 @@ proc input_pair {} {
 }
 
 # FIRST-STAGE LOADS
-# Both sides share one diffusion, two fingers of each device in every period of eight.
+# The lower devices of both sides share a diffusion on vss in two rows, with the sides swapped in the
+# second row. The upper devices of each side share a strip, with the strips in ABBA order.
 proc first_stage_loads {} {
     global load
     dict with load {}
-    set nf [expr {8 * $m}]
-    set cols [chain {vss xqp xp xqp vss xqn xn xqn} [expr {$nf + 1}]]
+    set per_side [expr {2 * $m}]
+    set dummy [list nfet $w $l_lower {vss vss} {vss}]
+    foreach pattern {{vss xqp vss xqn} {vss xqn vss xqp}} {
+        set lower [list nfet $w $l_lower [chain $pattern [expr {$per_side + 1}]] [lrepeat $per_side mid]]
+        row [list $dummy $lower $dummy] psub vss
+    }
+
     set dummy [list nfet $w $l {vss vss} {vss}]
-    row [list $dummy [list nfet $w $l $cols [lrepeat $nf mid]] $dummy] psub vss
+    set p [list nfet $w $l [chain {xqp xp} [expr {$strip + 1}]] [lrepeat $strip mid]]
+    set n [list nfet $w $l [chain {xqn xn} [expr {$strip + 1}]] [lrepeat $strip mid]]
+    set strips [list $dummy]
+    foreach side [chain {p n n p} [expr {2 * $per_side / $strip}]] { lappend strips [set $side] }
+    lappend strips $dummy
+    row $strips psub vss
 }
 
 # SECOND STAGE
@@ -54,9 +65,11 @@ proc second_stage {} {
     set cols [chain {vss q5p outp q5p vss q5n outn q5n} [expr {$nf + 1}]]
     set gates [chain {xp xp xp xp xn xn xn xn} $nf]
     row [list $dummy [list nfet $w $l $cols $gates] $dummy] psub vss
-    set nf [expr {4 * $m6}]
-    set cols [chain {outp q6p vss q6n outn q6n vss q6p} [expr {$nf + 1}]]
-    row [list $dummy [list nfet $w $l $cols [lrepeat $nf cmc]] $dummy] psub vss
+
+    # CMFB devices, each in two halves around the shared outn column
+    set half [expr {$w6 / 2.0}]
+    set dummy [list nfet $half $l {vss vss} {vss}]
+    row [list $dummy [list nfet $half $l {outp vss outn vss outp} [lrepeat 4 cmc]] $dummy] psub vss
 }
 
 # BIAS, TAIL AND SECOND-STAGE LOADS
@@ -124,18 +137,16 @@ proc trim_dac {} {
 }
 
 # CMFB REFERENCE
+# The two pairs share the vref column, with the output gates outermost.
 proc cmfb_reference {} {
     global cmref
     dict with cmref {}
-    row [list [list pfet $w7 $l7 {rd vdd} {ibp}] \
-        [list pfet $wb $lb {nb vdd} {ibp}] \
+    row [list [list pfet $wb $lb {nb vdd} {ibp}] \
         [list pfet $wl $la {ad vdd vref} {ad ad}]] nwell vdd
-    set cols [concat [chain {vss q5r rd q5r} [expr {2 * $r5 + 1}]] [lrange [chain {vss q6r rd q6r} [expr {2 * $r6 + 1}]] 1 end]]
-    set gates [concat [lrepeat [expr {2 * $r5}] mid] [lrepeat [expr {2 * $r6}] vref]]
-    row [list [list nfet $wr $lr $cols $gates] \
-        [list nfet $wb $lb {nb vss atail} {nb nb}] \
-        [list nfet $wa $la {ad atail vref} {rd vcmo}]] psub vss
-    capacitors [list [list $cap 1 rd vref] [list $cap 1 vref vss]]
+    row [list [list nfet $wb $lb {nb vss} {nb}] \
+        [list nfet $wb $lb {atailp vss atailn} {nb nb}] \
+        [list nfet $wa $la {ad atailp vref atailn ad} {outp vcmo vcmo outn}]] psub vss
+    capacitors [list [list $cap 1 vref vss] [list $cap 1 vref vdd]]
 }
 
 # SC CMFB

@@ -33,9 +33,10 @@ def test_margin_falls_with_a_lower_second_pole():
 
 
 def test_positive_feedback_sign_is_not_hidden():
+    # a margin of 180 + something would pass any lower bound, so a loop that starts inverted must fail
     frequency = np.logspace(2, 10, 321)
-    margin, _ = loopgain.phase_margin(frequency, -two_pole(frequency))
-    assert margin < 0 or margin > 180
+    with pytest.raises(loopgain.LoopError, match="no negative-feedback loop"):
+        loopgain.phase_margin(frequency, -two_pole(frequency))
 
 
 def test_tian_recovers_loop_with_finite_impedances():
@@ -64,3 +65,4 @@ def test_garbled_inputs_fail(tmp_path):
         loopgain.read_wrdata(tmp_path / "w.txt", 1)
     with pytest.raises(loopgain.LoopError):
         loopgain.read_wrdata(tmp_path / "absent.txt", 1)
+

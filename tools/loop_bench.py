@@ -116,7 +116,7 @@ def main(argv=None):
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, difference {difference * 1e3:.3f} mV, "
+    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, difference {difference * 1e3:.3f} mV, "
           f"unity gain {unity / 1e6:.2f} MHz differential, {cm_unity / 1e6:.2f} MHz common mode, ngspice CPU {cpu:.1f} s")
     print(f"pm_deg = {pm:.2f}")
     print(f"cm_pm_deg = {cm_pm:.2f}")

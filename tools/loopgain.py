@@ -44,6 +44,8 @@ def phase_margin(frequency, gain):
     index = below[0]
     phase = np.unwrap(np.angle(gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    if abs(phase[0]) > np.pi / 2:
+        raise LoopError(f"loop gain starts at {np.degrees(phase[0]):.0f} deg at {frequency[0]:.3g} Hz, which is no negative-feedback loop")
     fraction = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
     crossing = np.exp(np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1])))
     angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])

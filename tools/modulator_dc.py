@@ -195,7 +195,7 @@ def main():
     except (spicerun.SpiceError, rawfile.RawError, density.DensityError, MeasureError, charge_balance.BalanceError, ValueError) as error:
         print(f"modulator_dc: error: {error}", file=sys.stderr)
         return 1
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}, vin_fs {vin_fs:g}, test {mode['test']}, trim4 {mode['trim_sign']} "
+    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}, vin_fs {vin_fs:g}, test {mode['test']}, trim4 {mode['trim_sign']} "
           f"magnitude {mode['trim_magnitude']}: {bits.size} clocks, {int(bits.sum())} ones, ngspice CPU {cpu:.1f} s")
     if counts := transient_counts(output):
         print(counts)

@@ -97,7 +97,7 @@ def main():
         print(f"ota1_noise: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point (output difference {difference * 1e3:.3f} mV) "
+    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point (output difference {difference * 1e3:.3f} mV) "
           f"(ngspice has no periodic noise analysis), ngspice CPU {cpu:.1f} s")
     covered = sum(value ** 2 for _, value in ranked)
     print(f"* noise by device, 10 largest of {len(ranked)}, input-referred, 10 Hz to 7.8 kHz "

@@ -135,7 +135,7 @@ def main():
     print("\n".join(report))
     for label, sign, magnitude, offset, cm in visits:
         print(f"* {label}: trim4 {sign:.0f} magnitude {magnitude:.0f}, offset {offset:+.4f} mV, output common mode {cm:.4f} V")
-    print(f"* schematic, {os.environ.get('SIGNOFF_CORNER', '?')} sample {os.environ.get('SIGNOFF_SEED', '')}: "
+    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')} sample {os.environ.get('SIGNOFF_SEED', '')}: "
           f"code trim4={code[0]} magnitude={code[1]}, ngspice CPU {cpu:.1f} s")
     print(f"residual_mv = {residual:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
