@@ -84,12 +84,12 @@ def margins(folder):
     _, (driver_c, load_c) = loopgain.read_wrdata(folder / "cm_voltage.txt", 2)
     _, (current_c,) = loopgain.read_wrdata(folder / "cm_current.txt", 1)
     common = loopgain.tian(driver_c, load_c, -current_c)
-    found = []
-    for name, gain in (("differential", differential), ("common-mode", common)):
+    found = {}
+    for name, gain in (("differential", differential), ("common mode", common)):
         try:
-            found.append(loopgain.phase_margin(frequency, gain))
+            found[name] = loopgain.phase_margin(frequency, gain)
         except loopgain.LoopError as error:
-            raise loopgain.LoopError(f"{name} loop: {error}") from None
+            found[name] = f"{name} loop: {error}"
     return found
 
 
@@ -111,15 +111,23 @@ def main(argv=None):
         report = macro_netlist.held_report(output, HELD)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
-        (pm, unity), (cm_pm, cm_unity) = margins(folder)
+        found = margins(folder)
     except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, IndexError, ValueError) as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
-    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, difference {difference * 1e3:.3f} mV, "
-          f"unity gain {unity / 1e6:.2f} MHz differential, {cm_unity / 1e6:.2f} MHz common mode, ngspice CPU {cpu:.1f} s")
-    print(f"pm_deg = {pm:.2f}")
-    print(f"cm_pm_deg = {cm_pm:.2f}")
+    print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, "
+          f"difference {difference * 1e3:.3f} mV, ngspice CPU {cpu:.1f} s")
+    # A loop that can't be read leaves its figure out, so its row fails while the other loop's figure stands.
+    for name, figure in (("differential", "pm_deg"), ("common mode", "cm_pm_deg")):
+        if isinstance(found[name], str):
+            print(f"loop_bench: error: {found[name]}", file=sys.stderr)
+            continue
+        margin, unity = found[name]
+        print(f"* {name} unity gain {unity / 1e6:.2f} MHz")
+        print(f"{figure} = {margin:.2f}")
+    if all(isinstance(value, str) for value in found.values()):
+        return 1
     return 0
 
 
