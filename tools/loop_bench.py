@@ -12,6 +12,7 @@ import spicerun
 
 PERIOD = 500e-9
 SETTLE_CLOCKS = 16
+DIFFERENCE_BOUND = 0.010
 HELD = ["x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "xota1.vref"] + macro_netlist.GATES
 
 DECK = """* integrator {stage} loop in phase 2
@@ -39,6 +40,8 @@ iloop_c 0 cms{stage}_drive dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 tran 10n {stop:.6g} 0 10n
+let tran_diff = v(y{stage}p) - v(y{stage}n)
+meas tran settled_diff avg tran_diff from={window_start:.6g} to={window_end:.6g}
 {hold_control}
 * The settling transient runs at loose tolerances; the operating points that are measured do not.
 option reltol=1e-4 abstol=1e-12 vntol=1e-7
@@ -105,12 +108,19 @@ def main(argv=None):
         deck = folder / "loop.sp"
         deck.write_text(DECK.format(
             stage=stage, head=macro_netlist.head(), body=body, holds=macro_netlist.holds(HELD), stop=stop,
+            window_start=stop - 0.4 * PERIOD, window_end=stop - 0.06 * PERIOD,
             hold_control=macro_netlist.hold_control(HELD, stop, PERIOD),
             held_print=macro_netlist.held_print(HELD)))
         output, cpu = spicerun.run(deck, folder / "loop.log")
         report = macro_netlist.held_report(output, HELD)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
+        settled = float(output.split("settled_diff")[1].split("=")[1].split()[0])
+        # The held point must keep the output difference that the running circuit had, or the margins belong to
+        # an OTA with a railed output.
+        if abs(difference - settled) > DIFFERENCE_BOUND:
+            raise netlist.NetlistError(f"output difference at the operating point is {difference * 1e3:.1f} mV, "
+                                       f"{settled * 1e3:.1f} mV in the settled phase 2")
         found = margins(folder)
     except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, IndexError, ValueError) as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
