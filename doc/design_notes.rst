@@ -201,12 +201,18 @@ Held OTA inputs railed the outputs
   two means that did not match the OTA's offset appeared across the open-loop gain, which at ff_hot put y1p at
   0.154 V and y1n at 1.039 V in the noise bench. The negative input is now held as before and the positive one is
   servoed until the DC output difference equals its settled mean, and the benches print that difference.
+  The same servo on ota2's input broke the operating point of the int2 loop bench at every corner, so ota2's inputs
+  are still held apart. The loop bench now refuses a held point whose output difference is more than 10 mV off
+  the settled phase 2, which ota2's is (154 mV against -1.9 mV at tt).
 
 Integrating CMFB amplifier railed at the operating point
   With its output free, the CMFB reference amplifier integrated the small output common-mode error of the held
   operating point to a rail, and the common-mode loop gain at 1 kHz came out with a phase of 180 degrees, which
   the margin routine turned into 456 degrees. vref is now held at its settled level through 1 kOhm and a choke, like
   the other held nodes (through 1 MOhm the amplifier pulled it 5 to 7 mV away).
+  That mended tt and ff_hot on the schematic, but on the extracted core the loop gain still starts near 180 degrees
+  at every corner, and the cause is not found. The margin routine now refuses a loop gain that starts more than
+  90 degrees from zero, where it used to print 180 degrees plus the margin, which passed any lower bound.
 
 A series cut resistor stalled the loop benches
   To take the boost drivers out of the linearised deck, a resistor was put between each driver and its gate net,
@@ -240,3 +246,13 @@ Layout: design-rule slips
 Layout: long straps
   With the rows aligned on the left, every strap ran the full width and the extracted wiring came to 3.4 pF (xp
   236 fF). Rows now end beside the trunks, which gives 2.5 pF (xp 164 fF).
+
+Boosted level low with the drawn ota1
+  The extracted ota1 adds 6.8 fF of wiring to g1 and 6.2 fF to g2, which the schematic did not carry, and the g2
+  driver's lowest high fell to 1.5948 V at ss_cold_caplow in the sign-off run. The g1 and g2 ballast capacitors are
+  smaller by the same amounts, which gives 1.617 V.
+
+Layout: latch-up spacing in the widened pair
+  Drawing each 120 um pair device as 6 fingers of 20 um left diffusion in the middle of the pair's ring more than
+  15 um from any tap (LU.3). The pair is drawn as 12 fingers of 10 um instead, which keeps every finger within about
+  13 um of a tap bar, with the common centroid unchanged.

@@ -28,45 +28,60 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, kit models),
-from the run named under the table. No figure comes from the model or an extracted layout yet.
+The first OTA (ota1 with its SC CMFB and trim DAC) is drawn in Magic and every macro bench simulates its extracted
+netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. No figure
+comes from the model yet. Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of commit
+f27c682 (2026-12-23, the sign-off run of `make test`). That run ended SIGNOFF FAIL on the two rows below that were
+then mended. After it, vboost_min missed at ss_cold_caplow once the drawn ota1 added 6 to 7 fF of wiring to g1 and
+g2, and the loop bench dropped both margins when only the common-mode one could not be read.
 
-| Row | Limit | Figure | Worst corner | Bench |
-|---|---|---|---|---|
-| density_error_tt | <= 1 % FS | 0.24 % FS (0.00 at 0 FS) | tt, +/-0.5 FS | modulator_dc |
-| density_error | <= 2 % FS | 0.24 % FS | tt, +/-0.5 FS (0.19 at ss_cold and ff_hot) | modulator_dc |
-| power | <= 380 uW | 145.2 uW | tt | modulator_dc |
-| vboost_min | >= 1.60 V | 1.605 V | ss_cold_caplow | boost |
-| vboost_max | <= 1.90 V | 1.890 V | ff_hot_caphigh | boost |
-| device_stress | <= 1.95 V | 1.924 V | ff_hot_caphigh | boost |
-| cmfb_startup | <= 30 mV | 15.5 mV | ss_cold, from vdd | cmfb_start |
-| int1_phase_margin | >= 55 deg | 70.4 deg (72.9 at tt), ss_cold not measured | ff_hot | int1_loop |
-| int1_cm_phase_margin | >= 55 deg | 118.5 deg (126.8 at tt), ss_cold not measured | ff_hot | int1_loop |
-| int2_phase_margin | >= 55 deg | 80.6 deg (86.0 at ss_cold), tt not measured | ff_hot | int2_loop |
-| int2_cm_phase_margin | >= 55 deg | 99.2 deg (103.9 at ss_cold), tt not measured | ff_hot | int2_loop |
-| ota1_noise | <= 10 uV rms | 19.5 uV, missed (9.84 at tt), ss_cold not measured | ff_hot | ota1_noise |
-| trim_residual | <= 0.5 mV | 0.48 mV on the 17 of 40 samples measured | ff_hot | ota1_offset |
-| offset_untrimmed | <= 7.5 mV | 1.49 mV on the 17 of 40 samples measured | ff_hot | ota1_offset |
-| trim_range | >= 7.5 mV | 8.1 mV on the 17 of 40 samples measured | ss_cold | ota1_offset |
-| input_cm_startup (own row) | <= 30 mV | 45.3 mV, missed | ss_cold, from vdd | cmfb_start |
-| model_agreement, sndr | | not built yet | | |
+| Row | Limit | Figure | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| density_error_tt | <= 1 % FS | 0.19 % FS (0.00 at 0 FS) | tt, -0.5 FS | ota1 extracted | modulator_dc |
+| density_error | <= 2 % FS | 0.29 % FS | ff_hot, -0.5 FS | ota1 extracted | modulator_dc |
+| power | <= 380 uW | 143.2 uW | tt | ota1 extracted | modulator_dc |
+| vboost_min | >= 1.60 V | 1.617 V (17 mV margin) | ss_cold_caplow | ota1 extracted, `signoff sim` of commit e1188af at ss_cold_caplow, ff_hot_caphigh and tt | boost |
+| vboost_max | <= 1.90 V | 1.881 V (19 mV margin) | ff_hot_caphigh | the same run | boost |
+| device_stress | <= 1.95 V | 1.881 V | ff_hot_caphigh | the same run | boost |
+| trim_residual | <= 0.5 mV | 0.479 mV on 38 of 40 samples | ff_hot | ota1 extracted | ota1_offset |
+| offset_untrimmed | <= 7.5 mV | 1.99 mV on 38 of 40 samples | ss_cold | ota1 extracted | ota1_offset |
+| trim_range | >= 7.5 mV | 7.92 mV on 38 of 40 samples | ss_cold | ota1 extracted | ota1_offset |
+| ota1_noise | <= 10 uV rms | 3.73 uV (3.25 at tt, 3.00 at ss_cold) | ff_hot | ota1 extracted | ota1_noise |
+| ota1_noise_extracted (ota1.toml) | <= 10 uV rms | 4.57 uV (4.38 at tt, 4.28 at ss_cold) | ff_hot | extracted | ota1_alone |
+| int1_phase_margin | >= 55 deg | 64.0 deg at tt | tt | ota1 extracted | int1_loop |
+| int1_cm_phase_margin | >= 55 deg | not measured | | | int1_loop |
+| int2_phase_margin, int2_cm_phase_margin | >= 55 deg | not measured | | | int2_loop |
+| cmfb_startup | <= 30 mV | 8.1 mV | ff_hot, from vdd | ota1 extracted | cmfb_start |
+| input_cm_startup (own row) | <= 30 mV | 15.7 mV | ss_cold, from vdd | ota1 extracted | cmfb_start |
+| model_agreement, sndr | | not built yet | | | |
 
-Every figure above comes from `.ci/run` on a clean clone (the sign-off run of `make test`, 2026-12-23), on the
-schematic. The run of commit f71ade2 gave them first, and the run of commit 9dfa00f repeated every one unchanged. "Not measured" means that the bench refused its operating point:
-ota1's CMFB leaves its output common mode 11 to 15 mV from 0.60 V at ss_cold and in many mismatch samples, past
-the 10 mV that the operating-point benches accept, and the int2 loop bench's held operating point did not converge
-at tt. These rows, the missed ones and the parts not built yet are in `signoff/pending` with their reasons.
+Two samples of ota1_offset at ss_cold (4 and 12) stop because an operating point of the search fell back to a
+transient op, which the bench refuses. The common-mode loop gain of either integrator at its held operating point
+starts near 180 degrees at 1 kHz on the extracted core, so the margin routine refuses it, and ota2's held operating
+point keeps its outputs 180 to 330 mV apart, so the int2 loop bench refuses it. The int1 differential margin at
+tt is from a `signoff sim` of the present loop bench (commit 436c4ea); ss_cold and ff_hot were read by an earlier version of
+the same bench on the schematic (62.1 and 68.0 deg). These rows and the parts not built yet are in
+`signoff/pending` with their reasons.
 
-Run times in that run (ngspice CPU on this machine):
+The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match of 112 devices and 17 ports, 2.85 pF of extracted wiring,
+49,459 um2, and the planted layout fault caught by LVS.
+
+Run times in that CI run (ngspice CPU on this machine, eight runs in parallel):
 
 | Run | CPU |
 |---|---|
-| modulator_dc, one input, ss_cold (the longest run) | 510 to 513 s, against a plan budget of 8 CPU-minutes (480 s) |
-| ota1_offset, one mismatch sample | 33 to 55 s, within the plan budget of 1 CPU-minute |
-| whole `.ci/run` on 8 cores | 1038 s (17.3 minutes), commit 9dfa00f, verdict SIGNOFF OPEN |
+| modulator_dc, one input (the longest run, tt at -0.5 FS) | 645 to 819 s, against a plan budget of 8 CPU-minutes (480 s) |
+| ota1_offset, one mismatch sample | 45 to 101 s, against a plan budget of 1 CPU-minute |
+| whole `.ci/run` on 8 cores | 1731 s (28.9 minutes), verdict SIGNOFF FAIL on the two rows mended after it |
 
-The power at typical is 145.2 uW, about 5 uW of it from the references and ibias, against the 380 uW limit.
+A quiet modulator_dc run takes about 300 s (305 s at ss_cold, +0.5 FS), a third less than before trtol was
+raised to 14. The power at typical is 143.2 uW, about 5 uW of it from the references and ibias.
 
+The trim follows the pin definition on the transistors. In test mode at tt, code 15 gives a weighted density of
++0.0221 with trim[4] = 0 and -0.0216 with trim[4] = 1 (charge-balance readings +0.0217 and -0.0217), against
++/-0.0212 from the 10.58 mV range that ota1_offset measures at tt (`make trim-direction`, recorded in doc/records,
+made on the schematic of ota1 before its CMFB amplifier was enlarged and its integrating capacitor split).
 
 ## Use
 
@@ -75,7 +90,8 @@ On a fresh machine with the tools of this workplace (ngspice, the SKY130 kit und
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator on transistors at tt, DC inputs at -0.5, 0 and +0.5 of full scale |
-| `make test` | unit tests of the measurement code, then `signoff run signoff/boostmod.toml`, whole, then the pending list |
+| `make test` | unit tests of the measurement code, the ota1 layout, then `signoff run` on signoff/boostmod.toml and signoff/ota1.toml, whole, then the pending list |
+| `make layout` | draws ota1 with Magic into build/layout/ota1.gds |
 
 `signoff` is the project's sign-off tool and is needed to run the benches and judge them. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -85,11 +101,11 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 
 | Target | Run |
 |---|---|
-| `make swing` | modulator_dc at +/-0.9 FS at tt, with the integrator peaks per side |
+| `make swing` | modulator_dc at +/-0.9 FS at tt, with the integrator peaks and phase-end levels per side |
 | `make trim-start` | cmfb_start at trim code +15 |
 | `make cm-kick` | cmfb_start from a 10 mV common-mode kick at tt |
-| `make trim-direction` | the whole macro in test mode at codes +15 and -15 |
-| `make crossings` | the boost bench at the passive corners against the transistor corners at 1.14 V |
+| `make trim-direction` | the whole macro in test mode at codes 0, +15 and -15, and ota1_offset at tt |
+| `make crossings` | boost, cmfb_start, both loop benches and modulator_dc at +0.5 FS at ss_cold, ff_hot at 1.14 V and the two passive crossings |
 | `make plots` | the PNG plots in `doc/` from the last tt runs |
 
 ## Pins
@@ -110,6 +126,7 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level boostmod.spice |
+| layout/ | the Magic script that draws ota1, and its plot |
 | benches/ | plain ngspice decks and the bench harness (source impedances and loads of the plan) |
 | tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search) |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
