@@ -43,24 +43,24 @@ g2, and the loop bench dropped both margins when only the common-mode one could 
 | vboost_min | >= 1.60 V | 1.617 V (17 mV margin) | ss_cold_caplow | ota1 extracted, `signoff sim` of commit e1188af at ss_cold_caplow, ff_hot_caphigh and tt | boost |
 | vboost_max | <= 1.90 V | 1.881 V (19 mV margin) | ff_hot_caphigh | the same run | boost |
 | device_stress | <= 1.95 V | 1.881 V | ff_hot_caphigh | the same run | boost |
-| trim_residual | <= 0.5 mV | 0.479 mV on 38 of 40 samples | ff_hot | ota1 extracted | ota1_offset |
-| offset_untrimmed | <= 7.5 mV | 1.99 mV on 38 of 40 samples | ss_cold | ota1 extracted | ota1_offset |
-| trim_range | >= 7.5 mV | 7.92 mV on 38 of 40 samples | ss_cold | ota1 extracted | ota1_offset |
+| trim_residual | <= 0.5 mV | 0.479 mV, 40 of 40 samples | ff_hot | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
+| offset_untrimmed | <= 7.5 mV | 1.99 mV, 40 of 40 samples | ss_cold | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
+| trim_range | >= 7.5 mV | 7.92 mV, 40 of 40 samples | ss_cold | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
 | ota1_noise | <= 10 uV rms | 3.73 uV (3.25 at tt, 3.00 at ss_cold) | ff_hot | ota1 extracted | ota1_noise |
 | ota1_noise_extracted (ota1.toml) | <= 10 uV rms | 4.57 uV (4.38 at tt, 4.28 at ss_cold) | ff_hot | extracted | ota1_alone |
-| int1_phase_margin | >= 55 deg | 64.0 deg at tt | tt | ota1 extracted | int1_loop |
+| int1_phase_margin | >= 55 deg | 64.0 deg (65.5 at ss_cold, 68.8 at ff_hot) | tt | ota1 extracted, commit 436c4ea | int1_loop |
 | int1_cm_phase_margin | >= 55 deg | not measured | | | int1_loop |
 | int2_phase_margin, int2_cm_phase_margin | >= 55 deg | not measured | | | int2_loop |
 | cmfb_startup | <= 30 mV | 8.1 mV | ff_hot, from vdd | ota1 extracted | cmfb_start |
 | input_cm_startup (own row) | <= 30 mV | 15.7 mV | ss_cold, from vdd | ota1 extracted | cmfb_start |
 | model_agreement, sndr | | not built yet | | | |
 
-Two samples of ota1_offset at ss_cold (4 and 12) stop because an operating point of the search fell back to a
-transient op, which the bench refuses. The common-mode loop gain of either integrator at its held operating point
+In the CI run two samples of ota1_offset at ss_cold (4 and 12) stopped because an operating point of the search
+fell back to a transient op, which the bench refuses. With the g1 and g2 ballast trimmed, `signoff sim` of
+ota1_offset at commit 436c4ea measured all 20 samples at ss_cold and at ff_hot, with the worst figures in the table. The common-mode loop gain of either integrator at its held operating point
 starts near 180 degrees at 1 kHz on the extracted core, so the margin routine refuses it, and ota2's held operating
-point keeps its outputs 180 to 330 mV apart, so the int2 loop bench refuses it. The int1 differential margin at
-tt is from a `signoff sim` of the present loop bench (commit 436c4ea); ss_cold and ff_hot were read by an earlier version of
-the same bench on the schematic (62.1 and 68.0 deg). These rows and the parts not built yet are in
+point keeps its outputs 180 to 330 mV apart, so the int2 loop bench refuses it. The int1 differential margins are
+from `signoff sim` of the present loop bench at commit 436c4ea. These rows and the parts not built yet are in
 `signoff/pending` with their reasons.
 
 The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
