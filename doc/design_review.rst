@@ -125,7 +125,8 @@ and D1 to D8 from a review of the first transistor-level runs.
    * - D5
      - int2_loop at tt does not converge, because a 10 Ohm hold fights each boost driver's output stage.
      - medium
-     - Not fixed. Cutting the drivers with a series resistor stalled or corrupted the transient; the drivers must
+     - Not fixed. Cutting the drivers with a series resistor stalled or corrupted the transient, and ota2's held
+       operating point keeps its outputs 154 mV apart, which the bench now refuses; the drivers must
        leave a second, linearised deck. The row stays on the pending list.
      - ``int2_loop`` at every corner in CI.
    * - D6
@@ -142,5 +143,5 @@ and D1 to D8 from a review of the first transistor-level runs.
      - vboost_min and vboost_max were met by 5 and 10 mV only, because the MOS dummies on the boosted nets did not
        follow the MIM corner.
      - low
-     - The dummies are MIM capacitors of the same lift charge, at no pump energy. The margins are 13 and 17 mV.
+     - The dummies are MIM capacitors of the same lift charge, at no pump energy. With the drawn ota1 the margins are 17 and 19 mV.
      - ``vboost_min``, ``vboost_max`` and ``device_stress`` at all five corners.
