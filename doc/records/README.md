@@ -10,7 +10,7 @@ its bench, corner and parameters.
 | cmfb_start_code15.txt | `make trim-start` | cmfb_start at tt from both rails with trim code +15 |
 | trim_direction.txt | `make trim-direction` | the whole macro in test mode at tt, codes 0, +15 and -15, with the charge-balance density, and ota1_offset at tt |
 
-The swing record takes the largest instantaneous excursion from 0.60 V per side after settling, switching spikes
-included. Integrator 1 reaches 210 mV (0.81 V) and integrator 2 101 mV at 0.9 FS, against the plan's estimate of
-116 mV and 99 mV for the settled levels. The 0.81 V peak lies outside the 0.25 to 0.75 V switch window; whether
-the settled level does too is not yet separated, so the case is on the pending list.
+The swing record gives the largest instantaneous excursion from 0.60 V per side after settling, switching
+spikes included, and the settled level of each integrator output at the end of each phase. At +/-0.9 FS with the
+drawn ota1 (commit f6262f2), the phase-end levels lie between 0.4725 and 0.7146 V, inside the 0.25 to 0.75 V switch
+window. The instantaneous peak of integrator 1 reaches 185 mV from 0.60 V (0.785 V) in the switching spikes.
