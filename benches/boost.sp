@@ -10,6 +10,7 @@ vtest test 0 pwl(0 0 3.85u 0 3.851u {vdd})
 
 .options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
 .control
+set num_threads=1
 save all
 tran 5n 6u 0 5n uic
 write boost.raw

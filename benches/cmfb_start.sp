@@ -11,6 +11,7 @@ vtest test 0 0
 
 .options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
 .control
+set num_threads=1
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmi)
 tran 10n 20u 0 10n uic
 let out1 = (v(xdut.y1p) + v(xdut.y1n))/2

@@ -256,3 +256,38 @@ Layout: latch-up spacing in the widened pair
   Drawing each 120 um pair device as 6 fingers of 20 um left diffusion in the middle of the pair's ring more than
   15 um from any tap (LU.3). The pair is drawn as 12 fingers of 10 um instead, which keeps every finger within about
   13 um of a tap bar, with the common centroid unchanged.
+
+Chokes of the holds resonated with the servos
+  On the extracted core the common-mode loop gain of integrator 1 started at 174 deg at 1 kHz, 8.1 in magnitude,
+  and rose to 435 at 3.2 kHz with its phase back near 0 deg. The holds of the two servoed nodes (cmc1 and x1n)
+  sense the OTA outputs and drive their node through 1 MOhm and a 1 MH choke, which is only 6.3 GOhm at 1 kHz, so
+  the servos closed a loop of their own that resonated in the lowest decade of the sweep. With 1e12 H chokes the
+  same deck read 84.0 deg at tt. Every hold now has the larger choke.
+
+Boost drivers left out of the linearised decks
+  The .op, .ac and .noise benches held each boosted gate through 10 Ohm against its driver's output stage, and
+  servoing ota2's input in that deck broke the operating point at every corner. The settling transient now runs in
+  a deck of its own, which prints each held node's settled level and writes every node's state over the last
+  clock. The linearised deck leaves the eight drivers out, drives each boosted net from a source at its settled
+  level, servos one input of each OTA, and starts from a .nodeset of every node's mean over the middle of the last
+  phase 2. At tt the int2 loop then reads 83.5 deg (differential) and 101.6 deg (common mode).
+  KLU has no matrix element for a node that only a source touches, and a .nodeset on such a node ended the run
+  with "out of memory", so the linearised decks use the default solver. Without the .nodeset the operating point
+  failed every gmin and source step.
+
+ngspice ran on two threads
+  No deck set num_threads, so each ngspice run used two threads (the loop bench took 355 CPU-s in 196 s), and a
+  CI run with eight benches in parallel asked for sixteen. Every deck now sets num_threads to 1.
+
+Integrator 1 common-mode loop gain with right-half-plane poles
+  With the larger choke, the common-mode loop gain of integrator 1 read 84.0 deg at tt and 70.2 deg at ff_hot,
+  but at ss_cold its phase rose from 2 deg at 1 kHz to 274 deg at unity gain, which the margin routine printed as
+  454 deg. The loop broken at the CMFB node was itself unstable. With ota1's inputs tied to 1 uF the same deck read
+  94.4 deg, so the inner loop ran from the outputs through the integrating capacitors to the input common mode and
+  back through the OTA. Doubling the tail length changed nothing. The first-stage common mode was the weak point:
+  the enlarged load gates put several pF on mid, which the 1 MOhm triode divider and its 0.2 pF bypass could no
+  longer move above a few kHz, so the first stage took up any common-mode current that reached it. Shortening the
+  divider devices from l = 4 um to 1 um gave 84.1 deg at ss_cold in the same deck, with the differential loop gain
+  at 1 kHz 8 % lower (1193 against 1296). Tripling the bypass capacitors also cured it, but cost 18 deg of the
+  differential margin. The margin routine now refuses a loop gain that leads its start by more than 90 deg before
+  unity gain.

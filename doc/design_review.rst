@@ -125,10 +125,10 @@ and D1 to D8 from a review of the first transistor-level runs.
    * - D5
      - int2_loop at tt does not converge, because a 10 Ohm hold fights each boost driver's output stage.
      - medium
-     - Not fixed. Cutting the drivers with a series resistor stalled or corrupted the transient, and ota2's held
-       operating point keeps its outputs 154 mV apart, which the bench now refuses; the drivers must
-       leave a second, linearised deck. The row stays on the pending list.
-     - ``int2_loop`` at every corner in CI.
+     - The settling transient runs in a deck of its own. The linearised deck leaves the eight drivers out, drives
+       each boosted net from a source at its settled level, servos one input of each OTA and starts from a
+       .nodeset of every node's settled state. The same deck structure serves ``ota1_noise`` and ``ota1_offset``.
+     - ``int2_loop``, ``int1_loop``, ``ota1_noise`` and ``ota1_offset`` at every corner in CI.
    * - D6
      - input_cm_startup was 45 mV at ss_cold.
      - medium

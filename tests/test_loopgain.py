@@ -66,3 +66,13 @@ def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(loopgain.LoopError):
         loopgain.read_wrdata(tmp_path / "absent.txt", 1)
 
+
+
+def test_right_half_plane_poles_are_refused():
+    frequency = np.logspace(3, 9, 241)
+    s = 2j * np.pi * frequency
+    unstable = 80 / (1 - s / (2 * np.pi * 2e4)) ** 2 / (1 + s / (2 * np.pi * 5e6))
+    with pytest.raises(loopgain.LoopError, match="right-half-plane"):
+        loopgain.phase_margin(frequency, unstable)
+    stable = 80 / (1 + s / (2 * np.pi * 2e4)) ** 2 * (1 + s / (2 * np.pi * 1e5)) / (1 + s / (2 * np.pi * 5e6))
+    assert loopgain.phase_margin(frequency, stable)[0] > 0

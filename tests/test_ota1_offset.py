@@ -74,17 +74,55 @@ def test_missing_visit_fails():
 
 def test_held_report_and_common_mode_bounds():
     import macro_netlist
-    text = "level_x1p = 0.30\nheld_x1p = 0.30005\nsource_x1p = 0.30\nlevel_cmc1 = 0.50\nheld_cmc1 = 0.52\nsource_cmc1 = 0.52\ncm_out = 0.605\n"
-    assert len(macro_netlist.held_report(text, ["x1p", "cmc1"])) == 2
+    levels = {"x1p": 0.30, "cmc1": 0.50}
+    text = "held_x1p = 0.30005\nsource_x1p = 0.30\nheld_cmc1 = 0.52\nsource_cmc1 = 0.52\ncm_out = 0.605\n"
+    assert len(macro_netlist.held_report(text, ["x1p", "cmc1"], levels)) == 2
     assert macro_netlist.output_common_mode(text) == pytest.approx(0.605)
     with pytest.raises(netlist.NetlistError, match="hold off: x1p"):
-        macro_netlist.held_report(text.replace("held_x1p = 0.30005", "held_x1p = 0.3002"), ["x1p"])
+        macro_netlist.held_report(text.replace("held_x1p = 0.30005", "held_x1p = 0.3002"), ["x1p"], levels)
+    with pytest.raises(netlist.NetlistError, match="hold off: x1p"):
+        macro_netlist.held_report(text, ["x1p"], {"x1p": 0.2998})
     with pytest.raises(netlist.NetlistError, match="was not reported"):
-        macro_netlist.held_report(text, ["g2"])
+        macro_netlist.held_report(text, ["g2"], levels)
+    with pytest.raises(netlist.NetlistError, match="transient op"):
+        macro_netlist.held_report(text + "Note: Transient op started\n", ["x1p"], levels)
     with pytest.raises(netlist.NetlistError, match="not 0.60 V"):
         macro_netlist.output_common_mode(text.replace("cm_out = 0.605", "cm_out = 0.589"))
-    with pytest.raises(IndexError):
+    with pytest.raises(netlist.NetlistError, match="no output common mode"):
         macro_netlist.output_common_mode("no figure here")
+
+
+def test_linear_holds_drive_gates_and_servo_the_rest():
+    import macro_netlist
+    nodes = ["g2", "x1p", "x1n", "cmc1", "xota1.vref"]
+    levels = {"g2": 1.74, "x1p": 0.301, "x1n": 0.302, "cmc1": 0.45, "xota1_vref": 0.62}
+    targets = {"x1n": -0.0019, "cmc1": 0.6001}
+    holds = macro_netlist.linear_holds(nodes, levels, targets, {"y1p": 0.61})
+    assert "vhold_g2 hold_g2 0 dc 1.74" in holds and "vdrive_g2 g2 hold_g2 dc 0" in holds
+    assert "rhold_g2" not in holds
+    assert "vtarget_x1n target_x1n 0 dc -0.0019" in holds
+    assert "eservo_x1n hold_x1n base_x1n target_x1n sense_x1n 1" in holds
+    assert "eservo_cmc1 hold_cmc1 base_cmc1 sense_cmc1 target_cmc1 10" in holds
+    assert "rhold_xota1_vref xota1.vref choke_xota1_vref 1e3 noisy=0" in holds
+    assert "rhold_x1p x1p choke_x1p 1e6 noisy=0" in holds
+    assert f"lhold_x1p choke_x1p hold_x1p {macro_netlist.CHOKE}" in holds
+    assert ".nodeset" in holds and "v(y1p)=0.61" in holds and "v(g2)" not in holds.split(".nodeset")[1]
+
+
+def test_settle_measures_name_both_stages():
+    import macro_netlist
+    lines = macro_netlist.settle_measures(["x1n", "x2n", "cmc2", "g1"], 8e-6, 5e-7)
+    assert "meas tran target_x2n avg difference_y2 from=7.8e-06 to=7.97e-06" in lines
+    assert "meas tran level_cmc2 avg v(cmc2) from=7.5e-06 to=8e-06" in lines
+    assert "meas tran level_g1 avg v(g1) from=7.8e-06 to=7.97e-06" in lines
+    assert "let difference_y1 = v(y1p) - v(y1n)" in lines
+
+
+def test_body_refuses_an_unknown_instance_to_leave_out():
+    import macro_netlist
+    with pytest.raises(netlist.NetlistError, match="xboost_g9"):
+        macro_netlist.body(drop=["xboost_g9"])
+    assert "xboost_g1 " not in macro_netlist.body(drop=macro_netlist.DRIVERS)
 
 
 def test_transient_op_fallback_fails():

@@ -15,36 +15,32 @@ SETTLE_CLOCKS = 16
 DIFFERENCE_BOUND = 0.010
 HELD = ["x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "xota1.vref"] + macro_netlist.GATES
 
-DECK = """* integrator {stage} loop in phase 2
-{head}
-
-* MACRO, OTA{stage} OUTPUTS AND CMFB NODE OPENED FOR THE PROBES
-{body}
-
-* TIAN PROBES
+PROBES = """* TIAN PROBES
 vloop_p y{stage}p y{stage}p_drive dc 0 ac 0
 vloop_n y{stage}n y{stage}n_drive dc 0 ac 0
 iloop_p 0 y{stage}p_drive dc 0 ac 0
 iloop_n 0 y{stage}n_drive dc 0 ac 0
 vloop_c cmc{stage} cms{stage}_drive dc 0 ac 0
-iloop_c 0 cms{stage}_drive dc 0 ac 0
+iloop_c 0 cms{stage}_drive dc 0 ac 0"""
 
-* HOLDS FOR THE OPERATING POINT
+# The transient starts from the nominal common mode: OTA inputs at VCMI and CMFB nodes near their settled levels,
+# which .ic forces only in the initial operating point.
+INITIAL = ".ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54"
+
+DECK = """* integrator {stage} loop in phase 2
+{head}
+
+* MACRO WITHOUT BOOST DRIVERS, OTA{stage} OUTPUTS AND CMFB NODE OPENED FOR THE PROBES
+{circuit}
+
+* HOLDS AT THE SETTLED LEVELS
 {holds}
 
-* The transient starts from the nominal common mode: OTA inputs at VCMI and CMFB nodes near their settled
-* levels, which .ic forces only in the initial operating point.
-.ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54
-.options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n {stop:.6g} 0 10n
-let tran_diff = v(y{stage}p) - v(y{stage}n)
-meas tran settled_diff avg tran_diff from={window_start:.6g} to={window_end:.6g}
-{hold_control}
-* The settling transient runs at loose tolerances; the operating points that are measured do not.
-option reltol=1e-4 abstol=1e-12 vntol=1e-7
 op
 {held_print}
 let cm_out = (v(y{stage}p) + v(y{stage}n))/2
@@ -103,31 +99,34 @@ def main(argv=None):
     stage = args.stage
     try:
         folder = Path(spicerun.environment("SIGNOFF_DIR"))
-        body = macro_netlist.body(rename={f"xota{stage}": {2: f"y{stage}p_drive", 3: f"y{stage}n_drive", 4: f"cms{stage}_drive"}})
+        rename = {f"xota{stage}": {2: f"y{stage}p_drive", 3: f"y{stage}n_drive", 4: f"cms{stage}_drive"}}
+        probes = PROBES.format(stage=stage)
         stop = SETTLE_CLOCKS * PERIOD
+        circuit = macro_netlist.body(rename=rename) + "\n\n" + probes
+        levels, targets, states, settle_cpu = macro_netlist.settle(
+            folder, f"integrator {stage} loop", circuit, HELD, INITIAL, stop, PERIOD)
         deck = folder / "loop.sp"
-        deck.write_text(DECK.format(
-            stage=stage, head=macro_netlist.head(), body=body, holds=macro_netlist.holds(HELD), stop=stop,
-            window_start=stop - 0.4 * PERIOD, window_end=stop - 0.06 * PERIOD,
-            hold_control=macro_netlist.hold_control(HELD, stop, PERIOD),
-            held_print=macro_netlist.held_print(HELD)))
+        circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n\n" + probes
+        deck.write_text(DECK.format(stage=stage, head=macro_netlist.head(), circuit=circuit,
+                                    holds=macro_netlist.linear_holds(HELD, levels, targets, states),
+                                    held_print=macro_netlist.held_print(HELD)))
         output, cpu = spicerun.run(deck, folder / "loop.log")
-        report = macro_netlist.held_report(output, HELD)
+        report = macro_netlist.held_report(output, HELD, levels)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
-        settled = float(output.split("settled_diff")[1].split("=")[1].split()[0])
+        settled = targets[f"x{stage}n"]
         # The held point must keep the output difference that the running circuit had, or the margins belong to
         # an OTA with a railed output.
         if abs(difference - settled) > DIFFERENCE_BOUND:
             raise netlist.NetlistError(f"output difference at the operating point is {difference * 1e3:.1f} mV, "
                                        f"{settled * 1e3:.1f} mV in the settled phase 2")
         found = margins(folder)
-    except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, IndexError, ValueError) as error:
+    except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, KeyError, ValueError) as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, "
-          f"difference {difference * 1e3:.3f} mV, ngspice CPU {cpu:.1f} s")
+          f"difference {difference * 1e3:.3f} mV, ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s linearised")
     # A loop that can't be read leaves its figure out, so its row fails while the other loop's figure stands.
     for name, figure in (("differential", "pm_deg"), ("common mode", "cm_pm_deg")):
         if isinstance(found[name], str):

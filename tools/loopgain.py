@@ -46,6 +46,12 @@ def phase_margin(frequency, gain):
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     if abs(phase[0]) > np.pi / 2:
         raise LoopError(f"loop gain starts at {np.degrees(phase[0]):.0f} deg at {frequency[0]:.3g} Hz, which is no negative-feedback loop")
+    # A loop gain that turns ahead of its start by more than a zero can give has right-half-plane poles: the
+    # circuit with the loop broken is itself unstable, and only a Nyquist count, not a margin, says anything.
+    lead = np.max(phase[:index + 1] - phase[0])
+    if lead > np.pi / 2:
+        raise LoopError(f"loop gain leads its start by {np.degrees(lead):.0f} deg before unity gain, so the broken loop "
+                        "has right-half-plane poles and no phase margin is defined")
     fraction = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
     crossing = np.exp(np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1])))
     angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])

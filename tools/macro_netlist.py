@@ -1,14 +1,16 @@
 """The top level of the macro written out flat, for benches that must reach its inner nets."""
 
 import re
+from pathlib import Path
 
 import netlist
+import rawfile
 import spicerun
 
 TOP = spicerun.ROOT / "cells" / "boostmod.spice"
 GATES = ["g1", "g1d", "g1di", "g1ds", "g2", "g2d", "g2dp", "g2dn"]
 AMPLIFIER_OUTPUTS = ["xota1.vref"]
-SERVOED_INPUTS = ["x1n"]
+SERVOED_INPUTS = ["x1n", "x2n"]
 
 
 def head():
@@ -18,16 +20,20 @@ def head():
                       "vsupply supply 0 {vdd}", "vtest test 0 0"])
 
 
-def body(keep=None, rename=None):
-    """Instance lines of boostmod at the top level. keep: instance names to keep; rename: {instance: {port index: net}}."""
+def body(keep=None, rename=None, drop=()):
+    """Instance lines of boostmod at the top level. keep: instance names to keep; drop: instance names to leave
+    out; rename: {instance: {port index: net}}."""
     rename = rename or {}
     subcircuits, _ = netlist.parse(TOP.read_text())
     if "boostmod" not in subcircuits:
         raise netlist.NetlistError(f"{TOP} has no subcircuit boostmod")
     lines, seen = [], set()
+    absent = set(drop) - {line.split()[0] for line in subcircuits["boostmod"][1]}
+    if absent:
+        raise netlist.NetlistError(f"boostmod has no instance {', '.join(sorted(absent))} to leave out")
     for line in subcircuits["boostmod"][1]:
         name = line.split()[0]
-        if keep is not None and name not in keep:
+        if (keep is not None and name not in keep) or name in drop:
             continue
         seen.add(name)
         if name in rename:
@@ -39,42 +45,132 @@ def body(keep=None, rename=None):
                 words[1 + index] = net
             line = " ".join(words)
         lines.append(line)
-    missing = (set(keep or ()) | set(rename)) - seen
+    missing = ((set(keep or ()) - set(drop)) | set(rename)) - seen
     if missing:
         raise netlist.NetlistError(f"boostmod has no instance {', '.join(sorted(missing))}")
     return "\n".join(lines)
 
 
-def holds(nodes):
-    """A bench-only source behind 1 TOhm on each node; the bench lowers it once it knows the level. Every hold but a
-    gate's has 1 MH in series, so it holds the operating point and is open in .ac and .noise, where it would
-    otherwise shunt the capacitive CMFB and summing nodes."""
+DRIVERS = [f"xboost_{gate}" for gate in GATES]
+# A choke this large is open at 1 kHz against any node of the macro. At 1 MH the holds of the two servoed nodes
+# still closed a loop of their own through the choke, which put a resonance near 1 kHz into the common-mode loop
+# gain of integrator 1.
+CHOKE = "1e12"
+SERVO_GAIN = {"cmc": 10, "input": 1}
+
+SETTLE = """* {title}, settling transient
+{head}
+
+{circuit}
+
+{initial}
+.options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
+.control
+set num_threads=1
+tran 10n {stop:.6g} {start:.6g} 10n
+write settle.raw
+{measures}
+quit
+.endc
+.end
+"""
+
+
+def stages(nodes):
+    """The integrators whose OTA has a held node."""
+    return sorted({node[3:] if node.startswith("cmc") else node[1] for node in nodes if servoed(node)})
+
+
+def settle_measures(nodes, stop, period):
+    """Control lines of the settling transient that print each held node's settled level (level_*) and each
+    servo's target (target_*). A boosted gate (R4) and an OTA input take the mean over the middle of the last
+    phase 2, the phase that the benches linearise. A CMFB node (R5) and the output common mode that its servo
+    restores take the whole last clock."""
+    clock, phase = f"from={stop - period:.6g} to={stop:.6g}", "from={:.6g} to={:.6g}".format(*phase_window(stop, period))
     lines = []
+    for stage in stages(nodes):
+        lines += [f"let common_y{stage} = (v(y{stage}p) + v(y{stage}n))/2", f"let difference_y{stage} = v(y{stage}p) - v(y{stage}n)"]
     for node in nodes:
         label = name(node)
-        source = f"hold_{label}"
+        lines.append(f"meas tran level_{label} avg v({node}) {clock if node.startswith('cmc') else phase}")
         if node.startswith("cmc"):
-            stage = node[3:]
-            # The CMFB hold trims itself until the DC output common mode equals the settled mean of the running
-            # circuit, because the second stage follows the mean of its current, not of the CMFB node. A higher
-            # CMFB node lowers the outputs, so the servo raises the node when the outputs sit high.
-            lines += [f"vhold_{node} base_{node} 0 dc 0", f"vtarget_{node} target_{node} 0 dc 0",
-                      f"bsense_{node} sense_{node} 0 v = (v(y{stage}p) + v(y{stage}n))/2",
-                      f"eservo_{node} {source} base_{node} sense_{node} target_{node} 0"]
+            lines.append(f"meas tran target_{label} avg common_y{node[3:]} {clock}")
         elif node in SERVOED_INPUTS:
-            stage = node[1]
-            # Each OTA input held alone left the difference of the two holds across the open-loop gain, which
-            # railed the outputs. This input is trimmed instead until the DC output difference equals its settled
-            # mean; a higher noninverting input raises the difference.
-            lines += [f"vhold_{node} base_{node} 0 dc 0", f"vtarget_{node} target_{node} 0 dc 0",
-                      f"bsense_{node} sense_{node} 0 v = v(y{stage}p) - v(y{stage}n)",
-                      f"eservo_{node} {source} base_{node} target_{node} sense_{node} 0"]
-        else:
-            lines += [f"vhold_{label} {source} 0 dc 0"]
+            lines.append(f"meas tran target_{label} avg difference_y{node[1]} {phase}")
+    return "\n".join(lines)
+
+
+def phase_window(stop, period):
+    """The middle of the last phase 2, which the benches linearise."""
+    return stop - 0.4 * period, stop - 0.06 * period
+
+
+def settle(folder, title, circuit, nodes, initial, stop, period):
+    """Runs the settling transient of a bench in folder. Returns (levels, targets, states, CPU seconds), where
+    states holds every node's mean over the middle of the last phase 2, for the .nodeset of the linearised deck.
+    Only the last clock is stored."""
+    deck = Path(folder) / "settle.sp"
+    deck.write_text(SETTLE.format(title=title, head=head(), circuit=circuit, initial=initial, stop=stop,
+                                  start=stop - period, measures=settle_measures(nodes, stop, period)))
+    output, cpu = spicerun.run(deck, Path(folder) / "settle.log")
+    levels, targets = read_values(output, "level"), read_values(output, "target")
+    missing = [node for node in nodes if name(node) not in levels]
+    missing += [f"target of {node}" for node in nodes if servoed(node) and name(node) not in targets]
+    if missing:
+        raise netlist.NetlistError("the settling transient printed no level for " + ", ".join(missing))
+    vectors = rawfile.read(Path(folder) / "settle.raw")
+    time = rawfile.need(vectors, "time")
+    window = (time >= phase_window(stop, period)[0]) & (time <= phase_window(stop, period)[1])
+    if window.sum() < 2:
+        raise netlist.NetlistError("the settling transient stored fewer than two points in the last phase 2")
+    states = {node: float(values[window].mean()) for node, values in vectors.items()
+              if node != "time" and "#" not in node and not node.startswith(("m.", "i("))}
+    return levels, targets, states, cpu
+
+
+def servoed(node):
+    return node.startswith("cmc") or node in SERVOED_INPUTS
+
+
+def linear_holds(nodes, levels, targets, states):
+    """Holds of the linearised deck, which has no boost drivers. Each boosted gate is driven by a source at its
+    settled level (R4, D5), so no hold fights a driver. Every other held node has a source at its settled level
+    behind a resistor and a choke (R5), which hold the operating point and are open in .ac and .noise. A servo
+    takes the place of the source on a CMFB node and on one input of each OTA. The .nodeset starts the solution at
+    the settled state of every node, which KLU can't take (it has no matrix element for a node that only a source
+    touches), so the linearised decks use the default solver."""
+    lines, nodeset = [], []
+    for node in nodes:
+        label = name(node)
+        level = levels[label]
         if node in GATES:
-            lines += [f"rhold_{label} {node} {source} 1e12 noisy=0"]
+            lines.append(f"vhold_{label} hold_{label} 0 dc {level:.6g}")
+            lines.append(f"vdrive_{label} {node} hold_{label} dc 0")
+            continue
+        source = f"hold_{label}"
+        if servoed(node):
+            # A CMFB node is servoed to the settled output common mode, because the second stage follows the mean
+            # of its current and not of the node; a higher node lowers the outputs. One input of each OTA is
+            # servoed to the settled output difference, because both inputs held apart leave their difference
+            # across the open-loop gain and rail the outputs; a higher noninverting input raises the difference.
+            if node.startswith("cmc"):
+                stage, sense, gain = node[3:], "(v(y{0}p) + v(y{0}n))/2", SERVO_GAIN["cmc"]
+                plus, minus = f"sense_{label}", f"target_{label}"
+            else:
+                stage, sense, gain = node[1], "v(y{0}p) - v(y{0}n)", SERVO_GAIN["input"]
+                plus, minus = f"target_{label}", f"sense_{label}"
+            lines += [f"vhold_{label} base_{label} 0 dc {level:.6g}", f"vtarget_{label} target_{label} 0 dc {targets[label]:.6g}",
+                      f"bsense_{label} sense_{label} 0 v = {sense.format(stage)}",
+                      f"eservo_{label} {source} base_{label} {plus} {minus} {gain}"]
         else:
-            lines += [f"rhold_{label} {node} choke_{label} 1e12 noisy=0", f"lhold_{label} choke_{label} {source} 1meg"]
+            lines.append(f"vhold_{label} {source} 0 dc {level:.6g}")
+        lines += [f"rhold_{label} {node} choke_{label} {hold_resistance(node)} noisy=0",
+                  f"lhold_{label} choke_{label} {source} {CHOKE}"]
+        nodeset.append(f"v({node})={level:.6g}")
+    held = {node.lower() for node in nodes}
+    nodeset += [f"v({node})={value:.6g}" for node, value in states.items()
+                if node not in held and not node.startswith(tuple(f"{driver}." for driver in DRIVERS))]
+    lines += [".nodeset " + " ".join(nodeset[start:start + 8]) for start in range(0, len(nodeset), 8)]
     return "\n".join(lines)
 
 
@@ -84,32 +180,10 @@ def name(node):
 
 
 def hold_resistance(node):
-    """1 MOhm beats gmin on a floating node (R5). A boosted gate needs 10 Ohm, because at DC its driver's output
-    stage ties it to vdd through a few kOhm, and the hold must win within 20 mV (R4). The CMFB reference of ota1 is
-    the output of an integrating amplifier, which rails at DC unless the output common mode equals vcmo exactly, and
-    through 1 MOhm it pulled its hold 5 to 7 mV away, so it is held through 1 kOhm (its bias is 0.05 uA)."""
-    if node in GATES:
-        return "10"
+    """1 MOhm beats gmin on a floating node (R5). The CMFB reference of ota1 is the output of an integrating
+    amplifier, which rails at DC unless the output common mode equals vcmo exactly, and through 1 MOhm it pulled
+    its hold 5 to 7 mV away, so it is held through 1 kOhm (its bias is 0.05 uA)."""
     return "1e3" if node in AMPLIFIER_OUTPUTS else "1e6"
-
-
-def hold_control(nodes, stop, period):
-    """Control lines that set each hold to the node's settled level and engage it. A boosted gate (R4) and an OTA
-    input take the mean over the middle of the last phase 2, the phase that the benches linearise. A CMFB node (R5)
-    starts from its mean over the whole last clock and is servoed to the output common mode of that clock."""
-    lines = []
-    for node in nodes:
-        label = name(node)
-        start, end = (stop - period, stop) if node.startswith("cmc") else (stop - 0.4 * period, stop - 0.06 * period)
-        lines += [f"meas tran level_{label} avg v({node}) from={start:.6g} to={end:.6g}",
-                  f"alter @vhold_{label}[dc] = level_{label}", f"alter rhold_{label} = {hold_resistance(node)}"]
-        if node.startswith("cmc"):
-            lines += [f"meas tran output_{node} avg v(sense_{node}) from={start:.6g} to={end:.6g}",
-                      f"alter @vtarget_{node}[dc] = output_{node}", f"alter eservo_{node} gain = 10"]
-        elif node in SERVOED_INPUTS:
-            lines += [f"meas tran output_{node} avg v(sense_{node}) from={start:.6g} to={end:.6g}",
-                      f"alter @vtarget_{node}[dc] = output_{node}", f"alter eservo_{node} gain = 1"]
-    return "\n".join(lines)
 
 
 def held_print(nodes):
@@ -127,22 +201,28 @@ def check_holds(values, sources, levels, nodes, tolerance):
         if held is None or source is None or level is None:
             raise netlist.NetlistError(f"held node {node} was not reported")
         report.append(f"* held {node}: {held:.5f} V, hold source {source:.5f} V, settled mean {level:.5f} V")
-        servoed = node.startswith("cmc") or node in SERVOED_INPUTS
-        if abs(held - source) > tolerance(node) or (not servoed and abs(source - level) > tolerance(node)):
+        if abs(held - source) > tolerance(node) or (not servoed(node) and abs(source - level) > tolerance(node)):
             bad.append(f"{node} held at {held:.5f} V by a source at {source:.5f} V, settled at {level:.5f} V")
     if bad:
         raise netlist.NetlistError("hold off: " + "; ".join(bad))
     return report
 
 
-def held_report(output, nodes):
-    """check_holds on what a bench's ngspice run printed for its held nodes."""
-    return check_holds(read_values(output, "held"), read_values(output, "source"), read_values(output, "level"), nodes, tolerance)
+def held_report(output, nodes, levels):
+    """check_holds on what a bench's linearised run printed for its held nodes, against the settled levels."""
+    # ngspice falls back to a transient op when every gmin and source step fails, and that point is not the one
+    # the holds define.
+    if "Transient op started" in output:
+        raise netlist.NetlistError("the operating point did not converge, and ngspice fell back to a transient op")
+    return check_holds(read_values(output, "held"), read_values(output, "source"), levels, nodes, tolerance)
 
 
 def output_common_mode(output):
     """The cm_out that the bench printed at its operating point; raises beyond 10 mV from 0.60 V (R5)."""
-    common_mode = float(output.split("cm_out = ")[1].split()[0])
+    values = read_values(output, "cm")
+    if "out" not in values:
+        raise netlist.NetlistError("the bench printed no output common mode at its operating point")
+    common_mode = values["out"]
     if abs(common_mode - 0.6) > 0.010:
         raise netlist.NetlistError(f"output common mode at the operating point is {common_mode:.4f} V, not 0.60 V")
     return common_mode
@@ -150,10 +230,10 @@ def output_common_mode(output):
 
 def output_difference(output):
     """The diff_out that the bench printed at its operating point, in volts."""
-    try:
-        return float(output.split("diff_out = ")[1].split()[0])
-    except (IndexError, ValueError):
-        raise netlist.NetlistError("the bench printed no output difference at its operating point") from None
+    values = read_values(output, "diff")
+    if "out" not in values:
+        raise netlist.NetlistError("the bench printed no output difference at its operating point")
+    return values["out"]
 
 
 def tolerance(node):

@@ -44,6 +44,7 @@ vtest test 0 {{vdd*test_level}}
 + v(xdut.y1p)=0.6 v(xdut.y1n)=0.6 v(xdut.y2p)=0.6 v(xdut.y2n)=0.6
 .options {options}
 .control
+set num_threads=1
 save {saves}
 tran 10n {stop} 0 10n
 rusage all

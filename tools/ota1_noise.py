@@ -12,25 +12,20 @@ import netlist
 import rawfile
 import spicerun
 
+SOURCE = "vnoise x1n_ota x1n dc 0 ac 1"
+
 DECK = """* ota1 input noise in phase 2
 {head}
 
-* MACRO, WITH A SERIES SOURCE AT THE NONINVERTING INPUT OF OTA1
-{body}
-vnoise x1n_ota x1n dc 0 ac 1
+* MACRO WITHOUT BOOST DRIVERS, WITH A SERIES SOURCE AT THE NONINVERTING INPUT OF OTA1
+{circuit}
 
-* HOLDS FOR THE OPERATING POINT
+* HOLDS AT THE SETTLED LEVELS
 {holds}
 
-* The transient starts from the nominal common mode: OTA inputs at VCMI and CMFB nodes near their settled
-* levels, which .ic forces only in the initial operating point.
-.ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54
-.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 .control
-tran 10n {stop:.6g} 0 10n
-{hold_control}
-* The settling transient runs at loose tolerances; the operating points that are measured do not.
-option reltol=1e-4 abstol=1e-12 vntol=1e-7
+set num_threads=1
 op
 {held_print}
 let cm_out = (v(y1p) + v(y1n))/2
@@ -77,28 +72,30 @@ def main():
     held = loop_bench.HELD
     try:
         folder = Path(spicerun.environment("SIGNOFF_DIR"))
-        body = macro_netlist.body(rename={"xota1": {0: "x1n_ota"}})
+        rename = {"xota1": {0: "x1n_ota"}}
         stop = loop_bench.SETTLE_CLOCKS * loop_bench.PERIOD
+        circuit = macro_netlist.body(rename=rename) + "\n" + SOURCE
+        levels, targets, states, settle_cpu = macro_netlist.settle(
+            folder, "ota1 input noise", circuit, held, loop_bench.INITIAL, stop, loop_bench.PERIOD)
+        circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n" + SOURCE
         deck = folder / "noise.sp"
-        deck.write_text(DECK.format(
-            head=macro_netlist.head(),
-            body=body, holds=macro_netlist.holds(held), stop=stop,
-            hold_control=macro_netlist.hold_control(held, stop, loop_bench.PERIOD),
-            held_print=macro_netlist.held_print(held)))
+        deck.write_text(DECK.format(head=macro_netlist.head(), circuit=circuit,
+                                    holds=macro_netlist.linear_holds(held, levels, targets, states),
+                                    held_print=macro_netlist.held_print(held)))
         output, cpu = spicerun.run(deck, folder / "noise.log")
-        report = macro_netlist.held_report(output, held)
+        report = macro_netlist.held_report(output, held, levels)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
         total = float(output.split("inoise_total = ")[1].split()[0])
         if not math.isfinite(total) or total <= 0:
             raise netlist.NetlistError(f"inoise_total is {total}, which no real circuit gives")
         ranked = contributors(rawfile.read(folder / "noise2.raw"))
-    except (spicerun.SpiceError, netlist.NetlistError, rawfile.RawError, IndexError, ValueError) as error:
+    except (spicerun.SpiceError, netlist.NetlistError, rawfile.RawError, IndexError, KeyError, ValueError) as error:
         print(f"ota1_noise: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point (output difference {difference * 1e3:.3f} mV) "
-          f"(ngspice has no periodic noise analysis), ngspice CPU {cpu:.1f} s")
+          f"(ngspice has no periodic noise analysis), ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s linearised")
     covered = sum(value ** 2 for _, value in ranked)
     print(f"* noise by device, 10 largest of {len(ranked)}, input-referred, 10 Hz to 7.8 kHz "
           f"(all devices together {math.sqrt(covered) * 1e6:.3f} uV rms):")

@@ -15,12 +15,10 @@ KEEP = ["xclock", "xboost_g1", "xboost_g2", "xballast_g1", "xballast_g2", "xbias
 HELD = ["cmc1", "g1", "g2"]
 SERVO_GAIN = {"settle": 0.1, "measure": 30, "range": 1}
 
-DECK = """* ota1 offset and trim search
-{head}
-vdecision d 0 0
+CIRCUIT = """vdecision d 0 0
 vdecision_bar db 0 {{vdd}}
 
-* OTA1 WITH ITS BIAS, CMFB AND DRIVERS
+* OTA1 WITH ITS BIAS AND CMFB
 {body}
 
 * NEXT-STAGE LOAD
@@ -38,20 +36,21 @@ rdout dout 0 1g
 vservo_cm servo_cm 0 0.3
 eservo servo_d 0 y1p y1n {servo}
 eservo_p servo_p servo_cm servo_d 0 0.5
-eservo_n servo_n servo_cm servo_d 0 -0.5
+eservo_n servo_n servo_cm servo_d 0 -0.5"""
 
-* HOLDS FOR THE OPERATING POINT
+# The CMFB node starts near its settled level; .ic forces it only in the initial operating point.
+INITIAL = ".ic v(cmc1)=0.5"
+
+DECK = """* ota1 offset and trim search
+{head}
+{circuit}
+
+* HOLDS AT THE SETTLED LEVELS
 {holds}
 
-* The CMFB node starts near its settled level; .ic forces it only in the initial operating point.
-.ic v(cmc1)=0.5
-.options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 .control
-tran 10n {stop:.6g} 0 10n
-{hold_control}
-* The settling transient runs at loose tolerances; the operating points that are measured do not.
-option reltol=1e-4 abstol=1e-12 vntol=1e-7
-alter eservo gain = {measure}
+set num_threads=1
 op
 {held_print}
 {search}
@@ -117,26 +116,28 @@ def main():
     try:
         folder = Path(spicerun.environment("SIGNOFF_DIR"))
         vdd = float(spicerun.environment("SIGNOFF_VDD"))
-        body = macro_netlist.body(keep=KEEP, rename={"xota1": {0: "servo_p", 1: "servo_n"}})
+        rename = {"xota1": {0: "servo_p", 1: "servo_n"}}
         stop = SETTLE_CLOCKS * PERIOD
+        circuit = CIRCUIT.format(body=macro_netlist.body(keep=KEEP, rename=rename), servo=-SERVO_GAIN["settle"])
+        levels, targets, states, settle_cpu = macro_netlist.settle(
+            folder, "ota1 offset", circuit, HELD, INITIAL, stop, PERIOD)
+        circuit = CIRCUIT.format(body=macro_netlist.body(keep=KEEP, rename=rename, drop=macro_netlist.DRIVERS),
+                                 servo=-SERVO_GAIN["measure"])
         deck = folder / "offset.sp"
-        deck.write_text(DECK.format(
-            head=macro_netlist.head(),
-            body=body, holds=macro_netlist.holds(HELD), stop=stop,
-            servo=-SERVO_GAIN["settle"], measure=-SERVO_GAIN["measure"],
-            hold_control=macro_netlist.hold_control(HELD, stop, PERIOD), held_print=macro_netlist.held_print(HELD),
-            search=search(vdd)))
+        deck.write_text(DECK.format(head=macro_netlist.head(), circuit=circuit,
+                                    holds=macro_netlist.linear_holds(HELD, levels, targets, states),
+                                    held_print=macro_netlist.held_print(HELD), search=search(vdd)))
         output, cpu = spicerun.run(deck, folder / "offset.log")
-        report = macro_netlist.held_report(output, HELD)
+        report = macro_netlist.held_report(output, HELD, levels)
         visits, code, residual, untrimmed, span = figures(output)
-    except (spicerun.SpiceError, netlist.NetlistError, ValueError) as error:
+    except (spicerun.SpiceError, netlist.NetlistError, KeyError, ValueError) as error:
         print(f"ota1_offset: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     for label, sign, magnitude, offset, cm in visits:
         print(f"* {label}: trim4 {sign:.0f} magnitude {magnitude:.0f}, offset {offset:+.4f} mV, output common mode {cm:.4f} V")
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')} sample {os.environ.get('SIGNOFF_SEED', '')}: "
-          f"code trim4={code[0]} magnitude={code[1]}, ngspice CPU {cpu:.1f} s")
+          f"code trim4={code[0]} magnitude={code[1]}, ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s for the search")
     print(f"residual_mv = {residual:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"range_mv = {span:.4f}")
