@@ -27,7 +27,7 @@ xl1bb xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 
 * FIRST-STAGE COMMON MODE
 * PMOS with its gate on vss and its well on mid. An NMOS with its gate on vdd was tried and
 * went almost open at ss_cold, which left the first-stage common mode floating for microseconds.
-xr1 mid vss xp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short, so the heavy load gates on mid follow
+xr1 mid vss xp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 Mohm at ff_hot
 xr2 mid vss xn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf1 xp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; keeps the local loop fast
 xcf2 xn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -103,14 +103,16 @@ xsp xp t4b side vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.243
 * SECOND STAGE
 * The common-source devices have the W/L of the split load finger, so their current ratio holds at every
 * corner. Each m is repeated as mult, because the kit mismatch model otherwise draws m fingers as one finger.
+* The output common mode recovers from a slewing kick only through xm6, because the Miller capacitors load it
+* too. xm6 therefore takes about half of the xm7 current.
 xm5p outp xp q5p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
 xm5pb q5p xp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
-xm6p outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.958 as=1.958 pd=14.08 ps=14.08 ; CMFB device, small gate load on cmc
-xm7p outp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=9 mult=9
+xm6p outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=1.5 ad=3.915 as=3.915 pd=27.58 ps=27.58 ; CMFB device, about 13 uA for gm
+xm7p outp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=12 mult=12 ; the excess over xm5 feeds xm6
 xm5n outn xn q5n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
 xm5nb q5n xn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18
-xm6n outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.958 as=1.958 pd=14.08 ps=14.08
-xm7n outn ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=9 mult=9
+xm6n outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=1.5 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xm7n outn ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=12 mult=12
 
 * MILLER COMPENSATION
 xrzp xqp vdd zp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; nulling resistor, triode

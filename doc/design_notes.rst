@@ -291,3 +291,33 @@ Integrator 1 common-mode loop gain with right-half-plane poles
   at 1 kHz 8 % lower (1193 against 1296). Tripling the bypass capacitors also cured it, but cost 18 deg of the
   differential margin. The margin routine now refuses a loop gain that leads its start by more than 90 deg before
   unity gain.
+
+OTA1 output common mode kicked by slewing
+  At +0.5 FS, ss_cold, y1's common mode still moved 1.85 mV in the last 20 ns of phase 2 at the worst clock, and
+  more than 0.1 mV at 122 of the 128 counted phase-2 ends. The largest moves followed the clocks whose DAC charge
+  adds to the input. The first stage then leaves its linear range and the class-A second stage slews unevenly,
+  because xm5 pulls one output down hard while only xm7 lifts the other, so y1's common mode fell by up to 85 mV
+  at the start of phase 2. The SC CMFB brought it back with a time constant of about 100 ns, because xm6 took only
+  6 uA of xm7's 20 uA and both Miller capacitors load the output common mode. xm7 now has 12 fingers a side
+  instead of 9 and xm6 is twice as wide, so xm6 takes about half of xm7's current. With the shorter first-stage
+  divider as well, the worst change at ss_cold is 1.40 mV (phase 2) and 0.36 mV (phase 1), for 15 uW more
+  (130.96 to 145.89 uW at ss_cold).
+
+Stronger CMFB stalled the loop bench
+  With 16 xm7 fingers a side and xm6 three times as wide, the common mode settled further (0.93 mV at ss_cold), but
+  the int1 loop bench's held operating point on the extracted core failed at tt and ss_cold (every node NaN, then
+  "Transient op failed"), in the single-deck bench of that time. The smaller step above was kept.
+
+OTA1 first-stage common mode slower than a clock
+  The enlarged first-stage loads put 1296 um2 of gate on mid, which reaches the first-stage outputs only through
+  the divider and the 0.2 pF bypass capacitors, so mid follows the first-stage common mode over microseconds.
+  After each slewing kick mid relaxes through the following phases, so y1's common mode ramps in phase 1 and the
+  differential output keeps a slow tail in phase 2 (0.30 mV median in the last 20 ns at ss_cold). Probe runs of
+  the schematic ota1 over clocks 33 to 44 at ss_cold, with mid driven by an ideal buffer of the first-stage common
+  mode, lowered the phase-1 worst from 0.95 to 0.24 mV and the phase-2 differential median from 0.14 to 0.04 mV.
+  Two circuit forms were tried and rejected. Bypass capacitors of 1.8 pF loaded the first-stage outputs and raised
+  the phase-2 differential change to 4.6 mV. The lower load devices on their own gate node, fed from mid through
+  2 MOhm, gave 0.07 mV of common-mode change in phase 1 but 0.39 mV of differential change in phase 2. The
+  divider shortened to l = 1 um (above) took the worst differential change at ss_cold from 0.365 to 0.306 mV and at
+  ff_hot from 0.245 to 0.164 mV, but alone it raised the worst common-mode change at ss_cold to 2.28 mV. This item
+  stays open.

@@ -113,8 +113,10 @@ and D1 to D8 from a review of the first transistor-level runs.
      - ota1's common mode crept through every phase, because the CMFB node carried 0.65 pF of gates against
        0.4 pF of sense capacitance.
      - medium
-     - One smaller CMFB device a side and a switched capacitor equal to the sense capacitor. Partly met: most
-       clocks settle to about 0.1 mV, but the worst clock still moves 0.7 to 1.6 mV in the last 20 ns.
+     - One smaller CMFB device a side and a switched capacitor equal to the sense capacitor. xm6 then took half of
+       xm7's current, which speeds the recovery from the slewing kick at the start of phase 2, and the first-stage
+       divider was shortened so that mid follows faster. Partly met: the worst clock still moves 1.40 mV at
+       ss_cold, and the differential output keeps a 0.3 mV tail in phase 2, both from the slow mid node.
      - modulator_dc prints ``y1_cm_settle_mv`` and ``y1_diff_settle_mv`` with the worst clock, every run.
    * - D4
      - ota1_noise was 19.5 uV at ff_hot.

@@ -1,8 +1,8 @@
 # SIZES
 set pair {w 10 l 1.5 fingers 12}       ;# each of the four 120 um devices
 set load {w 4.5 l 1.5 l_lower 7.5 m 8 strip 4}
-set stage2 {w 1.5 l 1.5 m5 18 w6 6.75}
-set mirror {w 10 l 2 tail 10 bias 2 wout 9 out 9}
+set stage2 {w 1.5 l 1.5 m5 18 w6 13.5}
+set mirror {w 10 l 2 tail 10 bias 2 wout 9 out 12}
 set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
 set cmsplit {w 0.42 l 1 cap 10}
