@@ -27,23 +27,7 @@ iloop_c 0 cms{stage}_drive dc 0 ac 0"""
 # which .ic forces only in the initial operating point.
 INITIAL = ".ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54"
 
-DECK = """* integrator {stage} loop in phase 2
-{head}
-
-* MACRO WITHOUT BOOST DRIVERS, OTA{stage} OUTPUTS AND CMFB NODE OPENED FOR THE PROBES
-{circuit}
-
-* HOLDS AT THE SETTLED LEVELS
-{holds}
-
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-{held_print}
-let cm_out = (v(y{stage}p) + v(y{stage}n))/2
+ANALYSIS = """let cm_out = (v(y{stage}p) + v(y{stage}n))/2
 print cm_out
 let diff_out = v(y{stage}p) - v(y{stage}n)
 print diff_out
@@ -68,11 +52,7 @@ wrdata cm_voltage.txt v(cms{stage}_drive) v(cmc{stage})
 alter @vloop_c[acmag] = 0
 alter @iloop_c[acmag] = 1
 ac dec 40 1k 1g
-wrdata cm_current.txt i(vloop_c)
-quit
-.endc
-.end
-"""
+wrdata cm_current.txt i(vloop_c)"""
 
 
 def margins(folder):
@@ -107,9 +87,9 @@ def main(argv=None):
             folder, f"integrator {stage} loop", circuit, HELD, INITIAL, stop, PERIOD)
         deck = folder / "loop.sp"
         circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n\n" + probes
-        deck.write_text(DECK.format(stage=stage, head=macro_netlist.head(), circuit=circuit,
-                                    holds=macro_netlist.linear_holds(HELD, levels, targets, states),
-                                    held_print=macro_netlist.held_print(HELD)))
+        deck.write_text(macro_netlist.linear_deck(
+            f"integrator {stage} loop in phase 2", "* MACRO WITHOUT BOOST DRIVERS, OTA OUTPUTS AND CMFB NODE OPENED\n" + circuit,
+            HELD, (levels, targets, states), ANALYSIS.format(stage=stage)))
         output, cpu = spicerun.run(deck, folder / "loop.log")
         report = macro_netlist.held_report(output, HELD, levels)
         common_mode = macro_netlist.output_common_mode(output)

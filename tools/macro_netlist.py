@@ -76,6 +76,36 @@ quit
 """
 
 
+LINEAR = """* {title}
+{head}
+
+{circuit}
+
+* HOLDS AT THE SETTLED LEVELS
+{holds}
+
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{held_print}
+{analysis}
+quit
+.endc
+.end
+"""
+
+
+def linear_deck(title, circuit, nodes, settled, analysis):
+    """The linearised deck of a bench: circuit without the boost drivers, holds at the settled levels (levels,
+    targets and states as settle returns them), the operating point with every held node printed, then analysis."""
+    levels, targets, states = settled
+    return LINEAR.format(title=title, head=head(), circuit=circuit, holds=linear_holds(nodes, levels, targets, states),
+                         held_print=held_print(nodes), analysis=analysis)
+
+
 def stages(nodes):
     """The integrators whose OTA has a held node."""
     return sorted({node[3:] if node.startswith("cmc") else node[1] for node in nodes if servoed(node)})

@@ -14,21 +14,7 @@ import spicerun
 
 SOURCE = "vnoise x1n_ota x1n dc 0 ac 1"
 
-DECK = """* ota1 input noise in phase 2
-{head}
-
-* MACRO WITHOUT BOOST DRIVERS, WITH A SERIES SOURCE AT THE NONINVERTING INPUT OF OTA1
-{circuit}
-
-* HOLDS AT THE SETTLED LEVELS
-{holds}
-
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
-.control
-set num_threads=1
-op
-{held_print}
-let cm_out = (v(y1p) + v(y1n))/2
+ANALYSIS = """let cm_out = (v(y1p) + v(y1n))/2
 print cm_out
 let diff_out = v(y1p) - v(y1n)
 print diff_out
@@ -37,11 +23,7 @@ print diff_out
 noise v(y1p,y1n) vnoise lin 780 10 7.8k 1
 setplot noise2
 print inoise_total
-write noise2.raw
-quit
-.endc
-.end
-"""
+write noise2.raw"""
 
 
 def contributors(vectors):
@@ -79,9 +61,9 @@ def main():
             folder, "ota1 input noise", circuit, held, loop_bench.INITIAL, stop, loop_bench.PERIOD)
         circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n" + SOURCE
         deck = folder / "noise.sp"
-        deck.write_text(DECK.format(head=macro_netlist.head(), circuit=circuit,
-                                    holds=macro_netlist.linear_holds(held, levels, targets, states),
-                                    held_print=macro_netlist.held_print(held)))
+        deck.write_text(macro_netlist.linear_deck(
+            "ota1 input noise in phase 2", "* MACRO WITHOUT BOOST DRIVERS, SERIES SOURCE AT OTA1'S NONINVERTING INPUT\n" + circuit,
+            held, (levels, targets, states), ANALYSIS))
         output, cpu = spicerun.run(deck, folder / "noise.log")
         report = macro_netlist.held_report(output, held, levels)
         common_mode = macro_netlist.output_common_mode(output)

@@ -41,25 +41,6 @@ eservo_n servo_n servo_cm servo_d 0 -0.5"""
 # The CMFB node starts near its settled level; .ic forces it only in the initial operating point.
 INITIAL = ".ic v(cmc1)=0.5"
 
-DECK = """* ota1 offset and trim search
-{head}
-{circuit}
-
-* HOLDS AT THE SETTLED LEVELS
-{holds}
-
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
-.control
-set num_threads=1
-op
-{held_print}
-{search}
-quit
-.endc
-.end
-"""
-
-
 def set_code(vdd, sign, magnitude):
     """Control lines that drive the trim pins; sign and magnitude are control-language words."""
     bits = [f"floor({magnitude}/8)", f"(floor({magnitude}/4) - 2*floor({magnitude}/8))",
@@ -124,9 +105,8 @@ def main():
         circuit = CIRCUIT.format(body=macro_netlist.body(keep=KEEP, rename=rename, drop=macro_netlist.DRIVERS),
                                  servo=-SERVO_GAIN["measure"])
         deck = folder / "offset.sp"
-        deck.write_text(DECK.format(head=macro_netlist.head(), circuit=circuit,
-                                    holds=macro_netlist.linear_holds(HELD, levels, targets, states),
-                                    held_print=macro_netlist.held_print(HELD), search=search(vdd)))
+        deck.write_text(macro_netlist.linear_deck("ota1 offset and trim search", circuit, HELD,
+                                                  (levels, targets, states), search(vdd)))
         output, cpu = spicerun.run(deck, folder / "offset.log")
         report = macro_netlist.held_report(output, HELD, levels)
         visits, code, residual, untrimmed, span = figures(output)
