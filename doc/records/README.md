@@ -9,8 +9,18 @@ its bench, corner and parameters.
 | swing_0p9fs.txt | `make swing` | modulator_dc at tt, -0.9 and +0.9 FS, with the integrator peaks per side |
 | cmfb_start_code15.txt | `make trim-start` | cmfb_start at tt from both rails with trim code +15 |
 | trim_direction.txt | `make trim-direction` | the whole macro in test mode at tt, codes 0, +15 and -15, with the charge-balance density, and ota1_offset at tt |
+| crossings.txt | `make crossings` | boost, cmfb_start, both loop benches and modulator_dc at +0.5 FS at ss_cold, at the two passive crossings (ss_cold_caplow, ff_hot_caphigh) and at ff_hot with vdd = 1.14 V |
 
 The swing record gives the largest instantaneous excursion from 0.60 V per side after settling, switching
 spikes included, and the settled level of each integrator output at the end of each phase. At +/-0.9 FS with the
 drawn ota1 (commit f6262f2), the phase-end levels lie between 0.4725 and 0.7146 V, inside the 0.25 to 0.75 V switch
 window. The instantaneous peak of integrator 1 reaches 185 mV from 0.60 V (0.785 V) in the switching spikes.
+
+The trim-direction record of commit e34ef3a ran on a machine shared with other runs. Code +15 with trim[4] = 0 gave
+a weighted density of +0.02163 (charge balance +0.02164) against +0.0212 from the 10.576 mV range that ota1_offset
+measures at tt, and codes 0 gave 0. The run at code 15 with trim[4] = 1 did not finish within the bench's
+30 minutes, so that side is not in this record. The earlier record (schematic ota1) gave -0.0216 there.
+
+The crossings record of commit e34ef3a holds boost, cmfb_start and both loop benches at every crossing, all met.
+The modulator_dc part was stopped before it finished, to leave the machine to a CI run, so the whole macro at
++0.5 FS is not in this record.
