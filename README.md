@@ -55,13 +55,13 @@ g2, and the loop bench dropped both margins when only the common-mode one could 
 | input_cm_startup (own row) | <= 30 mV | 15.7 mV | ss_cold, from vdd | ota1 extracted | cmfb_start |
 | model_agreement, sndr | | not built yet | | | |
 
-In the CI run two samples of ota1_offset at ss_cold (4 and 12) stopped because an operating point of the search
-fell back to a transient op, which the bench refuses. With the g1 and g2 ballast trimmed, `signoff sim` of
-ota1_offset at commit 436c4ea measured all 20 samples at ss_cold and at ff_hot, with the worst figures in the table. The common-mode loop gain of either integrator at its held operating point
-starts near 180 degrees at 1 kHz on the extracted core, so the margin routine refuses it, and ota2's held operating
-point keeps its outputs 180 to 330 mV apart, so the int2 loop bench refuses it. The int1 differential margins are
-from `signoff sim` of the present loop bench at commit 436c4ea. These rows and the parts not built yet are in
-`signoff/pending` with their reasons.
+Since that run, ota1's first-stage divider was shortened, xm6 and xm7 were enlarged, and the operating-point
+benches were rebuilt without the boost drivers (see the design notes). On that circuit (commit e34ef3a), `signoff
+sim` of int1_loop gave 66.2, 66.2 and 71.9 deg (differential) and 81.3, 101.9 and 75.0 deg (common mode) at tt,
+ss_cold and ff_hot, ota1_noise gave 3.52 uV at ff_hot, and modulator_dc at ss_cold, +0.5 FS gave 145.89 uW. The
+int2 loop read 83.5 deg (differential) and 101.6 deg (common mode) at tt. Every row that `make crossings` printed
+was met (doc/records/crossings.txt). A clean-clone CI run of this circuit had not finished when this page was
+written, so the table above is still that of f27c682.
 
 The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match of 112 devices and 17 ports, 2.85 pF of extracted wiring,
@@ -78,10 +78,7 @@ Run times in that CI run (ngspice CPU on this machine, eight runs in parallel):
 A quiet modulator_dc run takes about 300 s (305 s at ss_cold, +0.5 FS), a third less than before trtol was
 raised to 14. The power at typical is 143.2 uW, about 5 uW of it from the references and ibias.
 
-The trim follows the pin definition on the transistors. In test mode at tt, code 15 gives a weighted density of
-+0.0221 with trim[4] = 0 and -0.0216 with trim[4] = 1 (charge-balance readings +0.0217 and -0.0217), against
-+/-0.0212 from the 10.58 mV range that ota1_offset measures at tt (`make trim-direction`, recorded in doc/records,
-made on the schematic of ota1 before its CMFB amplifier was enlarged and its integrating capacitor split).
+The trim follows the pin definition on the transistors. In test mode at tt on the present circuit, code 15 with trim[4] = 0 gives a weighted density of +0.02163 (charge balance +0.02164) against +0.0212 from the 10.576 mV range that ota1_offset measures at tt (`make trim-direction`, recorded in doc/records). The run with trim[4] = 1 did not finish in its 30 minutes on a shared machine. The earlier record, on the schematic ota1, gave -0.0216 for that side.
 
 ## Use
 
