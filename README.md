@@ -31,52 +31,47 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
 The first OTA (ota1 with its SC CMFB and trim DAC) is drawn in Magic and every macro bench simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. No figure
 comes from the model yet. Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of commit
-f27c682 (2026-12-23, the sign-off run of `make test`). That run ended SIGNOFF FAIL on the two rows below that were
-then mended. After it, vboost_min missed at ss_cold_caplow once the drawn ota1 added 6 to 7 fF of wiring to g1 and
-g2, and the loop bench dropped both margins when only the common-mode one could not be read.
+deefc28 (2026-12-23, the sign-off run of `make test`), which ended OPEN for boostmod and PASS for ota1.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| density_error_tt | <= 1 % FS | 0.19 % FS (0.00 at 0 FS) | tt, -0.5 FS | ota1 extracted | modulator_dc |
-| density_error | <= 2 % FS | 0.29 % FS | ff_hot, -0.5 FS | ota1 extracted | modulator_dc |
-| power | <= 380 uW | 143.2 uW | tt | ota1 extracted | modulator_dc |
-| vboost_min | >= 1.60 V | 1.617 V (17 mV margin) | ss_cold_caplow | ota1 extracted, `signoff sim` of commit e1188af at ss_cold_caplow, ff_hot_caphigh and tt | boost |
-| vboost_max | <= 1.90 V | 1.881 V (19 mV margin) | ff_hot_caphigh | the same run | boost |
-| device_stress | <= 1.95 V | 1.881 V | ff_hot_caphigh | the same run | boost |
-| trim_residual | <= 0.5 mV | 0.479 mV, 40 of 40 samples | ff_hot | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
-| offset_untrimmed | <= 7.5 mV | 1.99 mV, 40 of 40 samples | ss_cold | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
-| trim_range | >= 7.5 mV | 7.92 mV, 40 of 40 samples | ss_cold | ota1 extracted, commit 436c4ea (see below) | ota1_offset |
-| ota1_noise | <= 10 uV rms | 3.73 uV (3.25 at tt, 3.00 at ss_cold) | ff_hot | ota1 extracted | ota1_noise |
-| ota1_noise_extracted (ota1.toml) | <= 10 uV rms | 4.57 uV (4.38 at tt, 4.28 at ss_cold) | ff_hot | extracted | ota1_alone |
-| int1_phase_margin | >= 55 deg | 64.0 deg (65.5 at ss_cold, 68.8 at ff_hot) | tt | ota1 extracted, commit 436c4ea | int1_loop |
-| int1_cm_phase_margin | >= 55 deg | not measured | | | int1_loop |
-| int2_phase_margin, int2_cm_phase_margin | >= 55 deg | not measured | | | int2_loop |
-| cmfb_startup | <= 30 mV | 8.1 mV | ff_hot, from vdd | ota1 extracted | cmfb_start |
-| input_cm_startup (own row) | <= 30 mV | 15.7 mV | ss_cold, from vdd | ota1 extracted | cmfb_start |
+| density_error_tt | at most 1 % FS | 0.2404 % FS (3 values from 0 to 0.2404) | tt vin_fs=-0.5 | ota1 extracted | modulator_dc |
+| density_error | at most 2 % FS | 0.3365 % FS (9 values from 0 to 0.3365) | ff_hot vin_fs=-0.5 | ota1 extracted | modulator_dc |
+| power | at most 380 uW | 159.31 uW (3 values from 159.16 to 159.31) | tt vin_fs=0.0 | ota1 extracted | modulator_dc |
+| vboost_min | at least 1.6 V | 1.6242 V (5 values from 1.6242 to 1.8434) | ss_cold_caplow | ota1 extracted | boost |
+| vboost_max | at most 1.9 V | 1.8739 V (5 values from 1.6902 to 1.8739) | ff_hot_caphigh | ota1 extracted | boost |
+| device_stress | at most 1.95 V | 1.8776 V (5 values from 1.6902 to 1.8776) | ff_hot_caphigh | ota1 extracted | boost |
+| trim_residual | at most 0.5 mV | 0.4424 mV, 40 of 40 samples measured (from 0.001) | ff_hot sample 18 | ota1 extracted | ota1_offset |
+| offset_untrimmed | at most 7.5 mV | 1.8727 mV, 40 of 40 samples measured (from 0.0401) | ff_hot sample 9 | ota1 extracted | ota1_offset |
+| trim_range | at least 7.5 mV | 7.8259 mV, 40 of 40 samples measured (up to 13.188) | ss_cold sample 13 | ota1 extracted | ota1_offset |
+| ota1_noise | at most 10 uV rms | 3.52 uV rms (3 values from 3.013 to 3.52) | ff_hot | ota1 extracted | ota1_noise |
+| int1_phase_margin | at least 55 deg | 66.2 deg (3 values from 66.2 to 71.87) | tt | ota1 extracted | int1_loop |
+| int1_cm_phase_margin | at least 55 deg | 74.97 deg (3 values from 74.97 to 101.85) | ff_hot | ota1 extracted | int1_loop |
+| int2_phase_margin | at least 55 deg | 80.51 deg (3 values from 80.51 to 86.23) | ff_hot | ota1 extracted | int2_loop |
+| int2_cm_phase_margin | at least 55 deg | 99.15 deg (3 values from 99.15 to 103.51) | ff_hot | ota1 extracted | int2_loop |
+| cmfb_startup | at most 30 mV | 6.724 mV (6 values from 2.0049 to 6.724) | ff_hot rail=1 | ota1 extracted | cmfb_start |
+| input_cm_startup | at most 30 mV | 9.599271 mV (6 values from 2.0891 to 9.5993) | ss_cold rail=1 | ota1 extracted | cmfb_start |
+| ota1_noise_extracted (ota1.toml) | at most 10 uV rms | 4.7413 uV rms (3 values from 4.3041) | ff_hot | extracted | ota1_alone |
 | model_agreement, sndr | | not built yet | | | |
 
-Since that run, ota1's first-stage divider was shortened, xm6 and xm7 were enlarged, and the operating-point
-benches were rebuilt without the boost drivers (see the design notes). On that circuit (commit e34ef3a), `signoff
-sim` of int1_loop gave 66.2, 66.2 and 71.9 deg (differential) and 81.3, 101.9 and 75.0 deg (common mode) at tt,
-ss_cold and ff_hot, ota1_noise gave 3.52 uV at ff_hot, and modulator_dc at ss_cold, +0.5 FS gave 145.89 uW. The
-int2 loop read 83.5 deg (differential) and 101.6 deg (common mode) at tt. Every row that `make crossings` printed
-was met (doc/records/crossings.txt). A clean-clone CI run of this circuit had not finished when this page was
-written, so the table above is still that of f27c682.
+The operating-point benches (both loop benches, ota1_noise and ota1_offset) settle the clocked macro in a
+transient of their own and then solve a second deck without the eight boost drivers. There each boosted net is
+driven at its settled level, the CMFB nodes and one input of each OTA are servoed to the settled output common
+mode and difference, and the solution starts from every node's settled state. Each bench prints its held nodes and
+refuses an operating point more than 10 mV from the settled output common mode or difference.
 
 The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match of 112 devices and 17 ports, 2.85 pF of extracted wiring,
-49,459 um2, and the planted layout fault caught by LVS.
+KLayout deck and in Magic's full rules, an LVS match, 2.90 pF of extracted wiring, 50,278 um2, and the planted
+layout fault caught by LVS.
 
-Run times in that CI run (ngspice CPU on this machine, eight runs in parallel):
+The whole `.ci/run` took 2722 s (45.4 minutes) on 8 cores with nothing else running, within the 120-minute
+limit but over the 30-minute aim. The nine modulator_dc runs hold it up. Each ngspice run now uses one thread (they
+used two before, unasked), and eight modulator_dc runs in parallel took about 1,150 s of wall time each, the
+longest 1270 CPU-s. That is more than half of the bench's 30 minutes. An earlier clean-clone run of 87c2ec4, made
+while other simulations shared the machine, pushed four of them past the time-out and ended SIGNOFF FAIL.
 
-| Run | CPU |
-|---|---|
-| modulator_dc, one input (the longest run, tt at -0.5 FS) | 645 to 819 s, against a plan budget of 8 CPU-minutes (480 s) |
-| ota1_offset, one mismatch sample | 45 to 101 s, against a plan budget of 1 CPU-minute |
-| whole `.ci/run` on 8 cores | 1731 s (28.9 minutes), verdict SIGNOFF FAIL on the two rows mended after it |
-
-A quiet modulator_dc run takes about 300 s (305 s at ss_cold, +0.5 FS), a third less than before trtol was
-raised to 14. The power at typical is 143.2 uW, about 5 uW of it from the references and ibias.
+`make crossings` (doc/records/crossings.txt) ran every block's short bench at ss_cold, at the two passive crossings
+and at ff_hot with vdd = 1.14 V on the circuit of commit e34ef3a, which is the circuit of this run. Every row that those benches print was met there: vboost_min 1.6242 V at ss_cold_caplow, vboost_max 1.8739 V and device stress 1.8776 V at ff_hot_caphigh, int1 margins of 60.1 deg (differential, ss_cold_caplow) and 75.3 deg (common mode, ff_hot at 1.14 V) at worst, int2 margins of 81.3 and 99.4 deg, and start-up errors of 5.5 mV (output) and 9.6 mV (input). The whole-macro part at +0.5 FS was stopped before it finished and is still open.
 
 The trim follows the pin definition on the transistors. In test mode at tt on the present circuit, code 15 with trim[4] = 0 gives a weighted density of +0.02163 (charge balance +0.02164) against +0.0212 from the 10.576 mV range that ota1_offset measures at tt (`make trim-direction`, recorded in doc/records). The run with trim[4] = 1 did not finish in its 30 minutes on a shared machine. The earlier record, on the schematic ota1, gave -0.0216 for that side.
 
