@@ -6,19 +6,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 
-def write_raw(path, vectors, binary=True):
-    """Write {name: array} as an ngspice raw file, time first."""
+def write_raw(path, vectors, binary=True, complex_data=False):
+    """Write {name: array} as an ngspice raw file, the scale (time or frequency) first."""
     names = list(vectors)
     points = len(vectors[names[0]])
-    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {'complex' if complex_data else 'real'}",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name if name == 'time' else f'v({name})'}\t{'time' if name == 'time' else 'voltage'}"
+    scales = ("time", "frequency")
+    lines += [f"\t{index}\t{name if name in scales else f'v({name})'}\t{name if name in scales else 'voltage'}"
               for index, name in enumerate(names)]
-    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
+    table = np.column_stack([np.asarray(vectors[name], complex if complex_data else float) for name in names])
     with open(path, "wb") as stream:
         stream.write(("\n".join(lines) + "\n" + ("Binary:\n" if binary else "Values:\n")).encode())
         if binary:
-            stream.write(table.astype("<f8").tobytes())
+            stream.write(table.astype("<c16" if complex_data else "<f8").tobytes())
         else:
             for index, row in enumerate(table):
                 stream.write((f" {index}\t" + "\n\t".join(f"{value:.12e}" for value in row) + "\n").encode())

@@ -1,9 +1,11 @@
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 import netlist
+import rawfile
 import ota1_offset
 
 
@@ -109,20 +111,50 @@ def test_linear_holds_drive_gates_and_servo_the_rest():
     assert ".nodeset" in holds and "v(y1p)=0.61" in holds and "v(g2)" not in holds.split(".nodeset")[1]
 
 
-def test_settle_measures_name_both_stages():
-    import macro_netlist
-    lines = macro_netlist.settle_measures(["x1n", "x2n", "cmc2", "g1"], 8e-6, 5e-7)
-    assert "meas tran target_x2n avg difference_y2 from=7.8e-06 to=7.97e-06" in lines
-    assert "meas tran level_cmc2 avg v(cmc2) from=7.5e-06 to=8e-06" in lines
-    assert "meas tran level_g1 avg v(g1) from=7.8e-06 to=7.97e-06" in lines
-    assert "let difference_y1 = v(y1p) - v(y1n)" in lines
+def settle_record(stop=8e-6, period=5e-7):
+    """The last clock of a settling run: y1 and y2 step at the end of phase 1, g1 is high in phase 2 only, and the
+    time grid is dense in the first half of each phase, so an unweighted mean would be off."""
+    time = np.unique(np.concatenate([np.linspace(stop - period, stop, 41), np.linspace(stop - period, stop - 0.9 * period, 200),
+                                     np.linspace(stop - 0.5 * period, stop - 0.4 * period, 200)]))
+    phase2 = time >= stop - period / 2
+    return {"time": time, "y1p": np.where(phase2, 0.61, 0.60), "y1n": np.where(phase2, 0.59, 0.60),
+            "y2p": np.full(time.size, 0.62), "y2n": np.full(time.size, 0.60), "cmc2": 0.5 + 0.1 * (time - time[0]) / period,
+            "x1n": np.where(phase2, 0.30, 0.31), "g1": np.where(phase2, 1.7, 0.0)}
 
 
-def test_body_refuses_an_unknown_instance_to_leave_out():
+def test_settled_values_are_time_weighted_over_their_windows():
     import macro_netlist
-    with pytest.raises(netlist.NetlistError, match="xboost_g9"):
-        macro_netlist.body(drop=["xboost_g9"])
-    assert "xboost_g1 " not in macro_netlist.body(drop=macro_netlist.DRIVERS)
+    vectors = settle_record()
+    levels, targets, states = macro_netlist.settled_values(vectors, ["x1n", "cmc2", "g1"], 8e-6, 5e-7)
+    assert targets["x1n"] == pytest.approx(0.02)
+    assert levels["x1n"] == pytest.approx(0.30)
+    assert levels["g1"] == pytest.approx(1.7)
+    assert levels["cmc2"] == pytest.approx(0.55, abs=1e-4)
+    assert targets["cmc2"] == pytest.approx(0.61)
+    assert states["y1p"] == pytest.approx(0.61)
+    with pytest.raises(rawfile.RawError, match="no vector y2p"):
+        macro_netlist.settled_values({name: value for name, value in vectors.items() if name != "y2p"}, ["cmc2"], 8e-6, 5e-7)
+    with pytest.raises(netlist.NetlistError, match="does not cover"):
+        macro_netlist.settled_values(vectors, ["cmc2"], 9e-6, 5e-7)
+
+
+def test_time_mean_weights_by_time():
+    import macro_netlist
+    time = np.array([0.0, 0.1, 0.2, 0.3, 1.0])
+    values = np.array([0.0, 0.0, 0.0, 0.0, 7.0])
+    assert macro_netlist.time_mean(time, values, 0.0, 1.0) == pytest.approx(2.45)
+    assert macro_netlist.time_mean(time, values, 0.3, 1.0) == pytest.approx(3.5)
+    assert macro_netlist.time_mean(time + 1e-6, values, 0.0, 1.0) == pytest.approx(2.45, rel=1e-4)
+    with pytest.raises(netlist.NetlistError, match="does not cover"):
+        macro_netlist.time_mean(time + 0.01, values, 0.0, 1.0)
+
+
+def test_linear_deck_leaves_out_the_drivers():
+    import macro_netlist
+    assert "xboost_g1 " not in macro_netlist.without_drivers(macro_netlist.body())
+    assert "xsc1 " in macro_netlist.without_drivers(macro_netlist.body())
+    with pytest.raises(netlist.NetlistError, match="no boost driver"):
+        macro_netlist.without_drivers(macro_netlist.body(keep=["xsc1", "xota1"]))
 
 
 def test_transient_op_fallback_fails():

@@ -27,3 +27,19 @@ def test_missing_vector_fails(tmp_path):
     write_raw(tmp_path / "a.raw", {"time": np.arange(3.0)})
     with pytest.raises(rawfile.RawError, match="no vector out"):
         rawfile.need(rawfile.read(tmp_path / "a.raw"), "out")
+
+
+def test_complex_binary_round_trip(tmp_path):
+    frequency = np.logspace(0, 3, 4) + 0j
+    write_raw(tmp_path / "a.raw", {"frequency": frequency, "out": frequency * (1 - 2j)}, complex_data=True)
+    vectors = rawfile.read(tmp_path / "a.raw")
+    assert np.allclose(vectors["out"], frequency * (1 - 2j))
+    assert np.allclose(np.real(vectors["frequency"]), np.real(frequency))
+
+
+def test_complex_ascii_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", {"time": np.arange(3.0)}, binary=False)
+    text = (tmp_path / "a.raw").read_text().replace("Flags: real", "Flags: complex")
+    (tmp_path / "b.raw").write_text(text)
+    with pytest.raises(rawfile.RawError, match="ascii complex"):
+        rawfile.read(tmp_path / "b.raw")

@@ -83,30 +83,28 @@ def main(argv=None):
         probes = PROBES.format(stage=stage)
         stop = SETTLE_CLOCKS * PERIOD
         circuit = macro_netlist.body(rename=rename) + "\n\n" + probes
-        levels, targets, states, settle_cpu = macro_netlist.settle(
-            folder, f"integrator {stage} loop", circuit, HELD, INITIAL, stop, PERIOD)
+        settled = macro_netlist.settle(folder, f"integrator {stage} loop", circuit, HELD, INITIAL, stop, PERIOD)
         deck = folder / "loop.sp"
-        circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n\n" + probes
         deck.write_text(macro_netlist.linear_deck(
             f"integrator {stage} loop in phase 2", "* MACRO WITHOUT BOOST DRIVERS, OTA OUTPUTS AND CMFB NODE OPENED\n" + circuit,
-            HELD, (levels, targets, states), ANALYSIS.format(stage=stage)))
+            HELD, settled, ANALYSIS.format(stage=stage)))
         output, cpu = spicerun.run(deck, folder / "loop.log")
-        report = macro_netlist.held_report(output, HELD, levels)
+        report = macro_netlist.held_report(output, HELD, settled.levels)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
-        settled = targets[f"x{stage}n"]
+        settled_difference = settled.targets[f"x{stage}n"]
         # The held point must keep the output difference that the running circuit had, or the margins belong to
         # an OTA with a railed output.
-        if abs(difference - settled) > DIFFERENCE_BOUND:
+        if abs(difference - settled_difference) > DIFFERENCE_BOUND:
             raise netlist.NetlistError(f"output difference at the operating point is {difference * 1e3:.1f} mV, "
-                                       f"{settled * 1e3:.1f} mV in the settled phase 2")
+                                       f"{settled_difference * 1e3:.1f} mV in the settled phase 2")
         found = margins(folder)
     except (spicerun.SpiceError, netlist.NetlistError, loopgain.LoopError, KeyError, ValueError) as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: output common mode {common_mode:.4f} V, "
-          f"difference {difference * 1e3:.3f} mV, ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s linearised")
+          f"difference {difference * 1e3:.3f} mV, ngspice CPU {settled.cpu:.1f} s settling and {cpu:.1f} s linearised")
     # A loop that can't be read leaves its figure out, so its row fails while the other loop's figure stands.
     for name, figure in (("differential", "pm_deg"), ("common mode", "cm_pm_deg")):
         if isinstance(found[name], str):

@@ -2,6 +2,9 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 import netlist
 import rawfile
@@ -20,20 +23,16 @@ def head():
                       "vsupply supply 0 {vdd}", "vtest test 0 0"])
 
 
-def body(keep=None, rename=None, drop=()):
-    """Instance lines of boostmod at the top level. keep: instance names to keep; drop: instance names to leave
-    out; rename: {instance: {port index: net}}."""
+def body(keep=None, rename=None):
+    """Instance lines of boostmod at the top level. keep: instance names to keep; rename: {instance: {port index: net}}."""
     rename = rename or {}
     subcircuits, _ = netlist.parse(TOP.read_text())
     if "boostmod" not in subcircuits:
         raise netlist.NetlistError(f"{TOP} has no subcircuit boostmod")
     lines, seen = [], set()
-    absent = set(drop) - {line.split()[0] for line in subcircuits["boostmod"][1]}
-    if absent:
-        raise netlist.NetlistError(f"boostmod has no instance {', '.join(sorted(absent))} to leave out")
     for line in subcircuits["boostmod"][1]:
         name = line.split()[0]
-        if (keep is not None and name not in keep) or name in drop:
+        if keep is not None and name not in keep:
             continue
         seen.add(name)
         if name in rename:
@@ -45,7 +44,7 @@ def body(keep=None, rename=None, drop=()):
                 words[1 + index] = net
             line = " ".join(words)
         lines.append(line)
-    missing = ((set(keep or ()) - set(drop)) | set(rename)) - seen
+    missing = (set(keep or ()) | set(rename)) - seen
     if missing:
         raise netlist.NetlistError(f"boostmod has no instance {', '.join(sorted(missing))}")
     return "\n".join(lines)
@@ -69,7 +68,6 @@ SETTLE = """* {title}, settling transient
 set num_threads=1
 tran 10n {stop:.6g} {start:.6g} 10n
 write settle.raw
-{measures}
 quit
 .endc
 .end
@@ -99,10 +97,10 @@ quit
 
 
 def linear_deck(title, circuit, nodes, settled, analysis):
-    """The linearised deck of a bench: circuit without the boost drivers, holds at the settled levels (levels,
-    targets and states as settle returns them), the operating point with every held node printed, then analysis."""
-    levels, targets, states = settled
-    return LINEAR.format(title=title, head=head(), circuit=circuit, holds=linear_holds(nodes, levels, targets, states),
+    """The linearised deck of a bench: the settling transient's circuit without the boost drivers, holds at the
+    settled levels, the operating point with every held node printed, then analysis."""
+    return LINEAR.format(title=title, head=head(), circuit=without_drivers(circuit),
+                         holds=linear_holds(nodes, settled.levels, settled.targets, settled.states),
                          held_print=held_print(nodes), analysis=analysis)
 
 
@@ -111,51 +109,77 @@ def stages(nodes):
     return sorted({node[3:] if node.startswith("cmc") else node[1] for node in nodes if servoed(node)})
 
 
-def settle_measures(nodes, stop, period):
-    """Control lines of the settling transient that print each held node's settled level (level_*) and each
-    servo's target (target_*). A boosted gate (R4) and an OTA input take the mean over the middle of the last
-    phase 2, the phase that the benches linearise. A CMFB node (R5) and the output common mode that its servo
-    restores take the whole last clock."""
-    clock, phase = f"from={stop - period:.6g} to={stop:.6g}", "from={:.6g} to={:.6g}".format(*phase_window(stop, period))
-    lines = []
-    for stage in stages(nodes):
-        lines += [f"let common_y{stage} = (v(y{stage}p) + v(y{stage}n))/2", f"let difference_y{stage} = v(y{stage}p) - v(y{stage}n)"]
-    for node in nodes:
-        label = name(node)
-        lines.append(f"meas tran level_{label} avg v({node}) {clock if node.startswith('cmc') else phase}")
-        if node.startswith("cmc"):
-            lines.append(f"meas tran target_{label} avg common_y{node[3:]} {clock}")
-        elif node in SERVOED_INPUTS:
-            lines.append(f"meas tran target_{label} avg difference_y{node[1]} {phase}")
-    return "\n".join(lines)
-
-
 def phase_window(stop, period):
     """The middle of the last phase 2, which the benches linearise."""
     return stop - 0.4 * period, stop - 0.06 * period
 
 
-def settle(folder, title, circuit, nodes, initial, stop, period):
-    """Runs the settling transient of a bench in folder. Returns (levels, targets, states, CPU seconds), where
-    states holds every node's mean over the middle of the last phase 2, for the .nodeset of the linearised deck.
-    Only the last clock is stored."""
-    deck = Path(folder) / "settle.sp"
-    deck.write_text(SETTLE.format(title=title, head=head(), circuit=circuit, initial=initial, stop=stop,
-                                  start=stop - period, measures=settle_measures(nodes, stop, period)))
-    output, cpu = spicerun.run(deck, Path(folder) / "settle.log")
-    levels, targets = read_values(output, "level"), read_values(output, "target")
-    missing = [node for node in nodes if name(node) not in levels]
-    missing += [f"target of {node}" for node in nodes if servoed(node) and name(node) not in targets]
-    if missing:
-        raise netlist.NetlistError("the settling transient printed no level for " + ", ".join(missing))
-    vectors = rawfile.read(Path(folder) / "settle.raw")
+class Settled(NamedTuple):
+    """What the settling transient leaves for the linearised deck. levels: each held node's settled level;
+    targets: each servo's output common mode or difference; states: every node's level over the middle of the last
+    phase 2, for the .nodeset."""
+    levels: dict
+    targets: dict
+    states: dict
+    cpu: float
+
+
+def time_mean(time, values, start, stop):
+    """Time-weighted mean of a trace from start to stop, with the trace interpolated at both ends."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    # ngspice stores its first point a step's fraction after tstart, so the ends may fall that close outside
+    slack = 1e-3 * (stop - start)
+    if time.size < 2 or stop <= start or start < time[0] - slack or stop > time[-1] + slack:
+        raise netlist.NetlistError(f"the settled record does not cover {start:.6g} s to {stop:.6g} s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def settled_values(vectors, nodes, stop, period):
+    """(levels, targets, states) from the stored last clock. A boosted gate (R4) and an OTA input take the mean
+    over the middle of the last phase 2, the phase that the benches linearise. A CMFB node (R5) and the output
+    common mode that its servo restores take the whole last clock."""
     time = rawfile.need(vectors, "time")
-    window = (time >= phase_window(stop, period)[0]) & (time <= phase_window(stop, period)[1])
-    if window.sum() < 2:
-        raise netlist.NetlistError("the settling transient stored fewer than two points in the last phase 2")
-    states = {node: float(values[window].mean()) for node, values in vectors.items()
+    clock, phase = (stop - period, stop), phase_window(stop, period)
+
+    def trace(node):
+        return rawfile.need(vectors, node, "settle.raw")
+
+    levels, targets = {}, {}
+    for node in nodes:
+        levels[name(node)] = time_mean(time, trace(node), *(clock if node.startswith("cmc") else phase))
+        if node.startswith("cmc"):
+            stage = node[3:]
+            targets[name(node)] = time_mean(time, (trace(f"y{stage}p") + trace(f"y{stage}n")) / 2, *clock)
+        elif node in SERVOED_INPUTS:
+            stage = node[1]
+            targets[name(node)] = time_mean(time, trace(f"y{stage}p") - trace(f"y{stage}n"), *phase)
+    states = {node: time_mean(time, values, *phase) for node, values in vectors.items()
               if node != "time" and "#" not in node and not node.startswith(("m.", "i("))}
-    return levels, targets, states, cpu
+    return levels, targets, states
+
+
+def settle(folder, title, circuit, nodes, initial, stop, period):
+    """Runs the settling transient of a bench in folder and returns its Settled. Only the last clock is stored."""
+    deck = Path(folder) / "settle.sp"
+    deck.write_text(SETTLE.format(title=title, head=head(), circuit=circuit, initial=initial, stop=stop, start=stop - period))
+    _, cpu = spicerun.run(deck, Path(folder) / "settle.log")
+    try:
+        levels, targets, states = settled_values(rawfile.read(Path(folder) / "settle.raw"), nodes, stop, period)
+    except rawfile.RawError as error:
+        raise netlist.NetlistError(str(error)) from None
+    return Settled(levels, targets, states, cpu)
+
+
+def without_drivers(circuit):
+    """The circuit with its boost drivers' instance lines left out; raises when it has none."""
+    lines = circuit.split("\n")
+    kept = [line for line in lines if line.split()[:1] not in [[driver] for driver in DRIVERS]]
+    if len(kept) == len(lines):
+        raise netlist.NetlistError("the circuit has no boost driver to leave out")
+    return "\n".join(kept)
 
 
 def servoed(node):

@@ -66,8 +66,9 @@ def instance(line):
     return words[0], words[1:-1], words[-1]
 
 
-def devices(text, pattern):
-    """[(device path, model, [node names])] of every kit device whose model matches pattern, flattened from the top."""
+def devices(text, pattern, parameters=False):
+    """[(device path, model, [node names])] of every kit device whose model matches pattern, flattened from the top.
+    With parameters, each entry also holds the device's {name: value text}."""
     subcircuits, top = parse(text)
     found = []
 
@@ -79,7 +80,8 @@ def devices(text, pattern):
             nodes = [mapping.get(node, node if node in ("0", "gnd") or not prefix else f"{prefix}{node}") for node in nodes]
             if DEVICE.fullmatch(model):
                 if re.search(pattern, model):
-                    found.append((prefix + name, model, nodes))
+                    entry = (prefix + name, model, nodes)
+                    found.append(entry + (dict(re.findall(r"(\w+)\s*=\s*([^\s=]+)", line)),) if parameters else entry)
                 continue
             if model not in subcircuits:
                 raise NetlistError(f"{prefix + name}: no subcircuit {model}")

@@ -57,15 +57,13 @@ def main():
         rename = {"xota1": {0: "x1n_ota"}}
         stop = loop_bench.SETTLE_CLOCKS * loop_bench.PERIOD
         circuit = macro_netlist.body(rename=rename) + "\n" + SOURCE
-        levels, targets, states, settle_cpu = macro_netlist.settle(
-            folder, "ota1 input noise", circuit, held, loop_bench.INITIAL, stop, loop_bench.PERIOD)
-        circuit = macro_netlist.body(rename=rename, drop=macro_netlist.DRIVERS) + "\n" + SOURCE
+        settled = macro_netlist.settle(folder, "ota1 input noise", circuit, held, loop_bench.INITIAL, stop, loop_bench.PERIOD)
         deck = folder / "noise.sp"
         deck.write_text(macro_netlist.linear_deck(
             "ota1 input noise in phase 2", "* MACRO WITHOUT BOOST DRIVERS, SERIES SOURCE AT OTA1'S NONINVERTING INPUT\n" + circuit,
-            held, (levels, targets, states), ANALYSIS))
+            held, settled, ANALYSIS))
         output, cpu = spicerun.run(deck, folder / "noise.log")
-        report = macro_netlist.held_report(output, held, levels)
+        report = macro_netlist.held_report(output, held, settled.levels)
         common_mode = macro_netlist.output_common_mode(output)
         difference = macro_netlist.output_difference(output)
         total = float(output.split("inoise_total = ")[1].split()[0])
@@ -77,7 +75,7 @@ def main():
         return 1
     print("\n".join(report))
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}: estimated from .noise at the phase-2 operating point (output difference {difference * 1e3:.3f} mV) "
-          f"(ngspice has no periodic noise analysis), ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s linearised")
+          f"(ngspice has no periodic noise analysis), ngspice CPU {settled.cpu:.1f} s settling and {cpu:.1f} s linearised")
     covered = sum(value ** 2 for _, value in ranked)
     print(f"* noise by device, 10 largest of {len(ranked)}, input-referred, 10 Hz to 7.8 kHz "
           f"(all devices together {math.sqrt(covered) * 1e6:.3f} uV rms):")

@@ -99,16 +99,15 @@ def main():
         vdd = float(spicerun.environment("SIGNOFF_VDD"))
         rename = {"xota1": {0: "servo_p", 1: "servo_n"}}
         stop = SETTLE_CLOCKS * PERIOD
-        circuit = CIRCUIT.format(body=macro_netlist.body(keep=KEEP, rename=rename), servo=-SERVO_GAIN["settle"])
-        levels, targets, states, settle_cpu = macro_netlist.settle(
-            folder, "ota1 offset", circuit, HELD, INITIAL, stop, PERIOD)
-        circuit = CIRCUIT.format(body=macro_netlist.body(keep=KEEP, rename=rename, drop=macro_netlist.DRIVERS),
-                                 servo=-SERVO_GAIN["measure"])
+        body = macro_netlist.body(keep=KEEP, rename=rename)
+        circuit = CIRCUIT.format(body=body, servo=-SERVO_GAIN["settle"])
+        settled = macro_netlist.settle(folder, "ota1 offset", circuit, HELD, INITIAL, stop, PERIOD)
+        circuit = CIRCUIT.format(body=body, servo=-SERVO_GAIN["measure"])
         deck = folder / "offset.sp"
         deck.write_text(macro_netlist.linear_deck("ota1 offset and trim search", circuit, HELD,
-                                                  (levels, targets, states), search(vdd)))
+                                                  settled, search(vdd)))
         output, cpu = spicerun.run(deck, folder / "offset.log")
-        report = macro_netlist.held_report(output, HELD, levels)
+        report = macro_netlist.held_report(output, HELD, settled.levels)
         visits, code, residual, untrimmed, span = figures(output)
     except (spicerun.SpiceError, netlist.NetlistError, KeyError, ValueError) as error:
         print(f"ota1_offset: error: {error}", file=sys.stderr)
@@ -117,7 +116,7 @@ def main():
     for label, sign, magnitude, offset, cm in visits:
         print(f"* {label}: trim4 {sign:.0f} magnitude {magnitude:.0f}, offset {offset:+.4f} mV, output common mode {cm:.4f} V")
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')} sample {os.environ.get('SIGNOFF_SEED', '')}: "
-          f"code trim4={code[0]} magnitude={code[1]}, ngspice CPU {settle_cpu:.1f} s settling and {cpu:.1f} s for the search")
+          f"code trim4={code[0]} magnitude={code[1]}, ngspice CPU {settled.cpu:.1f} s settling and {cpu:.1f} s for the search")
     print(f"residual_mv = {residual:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"range_mv = {span:.4f}")

@@ -1,4 +1,4 @@
-"""Reader for ngspice raw files (binary or ascii, real data)."""
+"""Reader for ngspice raw files (binary or ascii real data, binary complex data)."""
 
 import numpy as np
 
@@ -41,13 +41,16 @@ def read(path):
                 names.append(words[1].lower())
     if binary is None or count is None or points is None or len(names) != count:
         raise RawError(f"{path}: not an ngspice raw file (header incomplete)")
-    if "complex" in header.get("flags", ""):
-        raise RawError(f"{path}: complex data is not read here")
+    complex_data = "complex" in header.get("flags", "")
+    if complex_data and not binary:
+        raise RawError(f"{path}: ascii complex data is not read here")
     if binary:
-        need = count * points * 8
+        width = 16 if complex_data else 8
+        need = count * points * width
         if len(data) - offset < need:
             raise RawError(f"{path}: truncated, {len(data) - offset} bytes of data for {need}")
-        table = np.frombuffer(data, dtype="<f8", count=count * points, offset=offset).reshape(points, count)
+        table = np.frombuffer(data, dtype="<c16" if complex_data else "<f8", count=count * points, offset=offset)
+        table = table.reshape(points, count)
     else:
         words = data[offset:].decode("latin-1").split()
         numbers = [float(word) for index, word in enumerate(words) if index % (count + 1) != 0]
