@@ -1,9 +1,12 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+CASES = Path(__file__).resolve().parent / "cases"
+MODEL_TYPICAL = CASES / "model_typical.toml"
 
 
 def write_raw(path, vectors, binary=True, complex_data=False):
@@ -32,3 +35,18 @@ def clock_record(bits, period=500e-9, vdd=1.2, step=5e-9, delay=20e-9):
     index = np.floor((time - delay) / period).astype(int)
     dout = np.where(index >= 0, np.asarray(bits)[np.clip(index, 0, len(bits) - 1)] * vdd, 0.0)
     return time, clock, dout
+
+
+def typical_model_parameters():
+    """The typical model parameters kept in tests/cases, as {name: value}."""
+    with open(MODEL_TYPICAL, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def ideal_model_parameters():
+    """The typical set with high gain, fast settling and every noise source and offset at zero."""
+    parameters = typical_model_parameters()
+    parameters.update(a0_1=1e9, a0_2=1e9, tau1_s=1e-12, tau2_s=1e-12, slew1_vps=1e15, slew2_vps=1e15,
+                      temp_c=-273.15, ota1_white_v2hz=0.0, ota1_flicker_v2=0.0, ota2_white_v2hz=0.0,
+                      ota1_offset_v=0.0, comparator_offset_v=0.0)
+    return parameters

@@ -7,7 +7,7 @@ import block_params
 import rawfile
 from conftest import write_raw
 
-PERIOD = block_params.PERIOD
+PERIOD = 500e-9
 
 
 def noise_vectors(white, flicker):
@@ -43,28 +43,33 @@ def test_crossing_of_a_single_pole_gain():
         block_params.crossing(frequency, gain * 1e-4, 1.0)
 
 
-def decisions(offset, vdd=1.2):
-    """A comparator record whose decision is (step + offset > 0) in each clock."""
-    time = np.arange(0, len(block_params.COMPARATOR_STEPS) * PERIOD, 5e-9)
-    index = np.clip(np.floor(time / PERIOD).astype(int), 0, len(block_params.COMPARATOR_STEPS) - 1)
-    steps = np.asarray(block_params.COMPARATOR_STEPS)[index]
-    return time, np.where(steps + offset > 0, vdd, 0.0)
+def bisection_output(offset, low=0, high=1):
+    """What the comparator deck prints for a comparator whose decision is (input + offset > 0)."""
+    lines = [f"decision low {low}", f"decision high {high}"]
+    bottom, top = -block_params.COMPARATOR_RANGE, block_params.COMPARATOR_RANGE
+    for _ in range(block_params.COMPARATOR_STEPS):
+        middle = (bottom + top) / 2
+        decided = int(middle + offset > 0)
+        lines.append(f"decision middle {decided}")
+        bottom, top = (bottom, middle) if decided else (middle, top)
+    lines.append(f"comparator threshold {(bottom + top) / 2:.6e}")
+    return "\n".join(lines)
 
 
 @pytest.mark.parametrize("offset", [3.3e-4, -4.6e-4])
 def test_comparator_offset_sign_and_size(offset):
-    found = block_params.comparator_offset(*decisions(offset), 1.2)
-    assert found == pytest.approx(offset, abs=6e-5)
+    assert block_params.comparator_offset(bisection_output(offset)) == pytest.approx(offset, abs=1e-6)
 
 
-def test_comparator_offset_refuses_no_or_many_changes():
-    time, level = decisions(5e-3)
-    with pytest.raises(block_params.BlockError, match="not one rise"):
-        block_params.comparator_offset(time, level, 1.2)
-    time, level = decisions(0.0)
-    level[(time > 15 * PERIOD) & (time < 16 * PERIOD)] = 0.0
-    with pytest.raises(block_params.BlockError, match="not one rise"):
-        block_params.comparator_offset(time, level, 1.2)
+def test_comparator_offset_refuses_a_wrong_end_or_a_short_bisection():
+    with pytest.raises(block_params.BlockError, match="sign is wrong"):
+        block_params.comparator_offset(bisection_output(0.0, low=1, high=0))
+    with pytest.raises(block_params.BlockError, match="decisions, 16 expected"):
+        block_params.comparator_offset(bisection_output(0.0).replace("decision middle 1\n", "", 1))
+    with pytest.raises(block_params.BlockError, match="ends of its range"):
+        block_params.comparator_offset("comparator threshold 1e-4")
+    with pytest.raises(block_params.BlockError, match="threshold was not printed"):
+        block_params.comparator_offset(bisection_output(0.0).rsplit("\n", 1)[0])
 
 
 def test_phase_length_of_a_known_pulse():

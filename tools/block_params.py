@@ -23,13 +23,12 @@ OTA1_BENCH = spicerun.ROOT / "benches" / "ota1_alone.sp"
 # capacitor: path of its positive-side units in the flattened macro
 CAPACITORS = {"cs1_f": r"xdut\.xsc1\.xcs1p_\d+$", "ci1_f": r"xdut\.xsc1\.xci1p_\d+\.xu\d+$", "cg_f": r"xdut\.xsc1\.xcgp$",
               "cs2a_f": r"xdut\.xsc2\.xcsap\.xu\d+$", "cs2b_f": r"xdut\.xsc2\.xcsbp$", "ci2_f": r"xdut\.xsc2\.xci2p_\d+\.xu\d+$"}
-PAD_UM = 0.15
 INPUT_FREQUENCY = 1e6
 STEP_V = 0.2
 SLEW_WINDOW = 2e-9
 NOISE_FIT = (10.0, 100e3)
-COMPARATOR_STEPS = [round(-1e-3 + 1e-4 * step, 7) for step in range(21)]
-PERIOD = 500e-9
+COMPARATOR_RANGE = 5e-3
+COMPARATOR_STEPS = 16
 
 
 class BlockError(Exception):
@@ -126,10 +125,9 @@ vsupply vdd 0 {{vdd}}
 * MIM UNITS
 {units}
 
-* COMPARATOR ON A STAIRCASE
-* Each step is applied during reset, and the decision is read late in the evaluation that follows.
-vlclk lclk 0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
-vstep step 0 pwl({staircase})
+* COMPARATOR FROM RESET
+vlclk lclk 0 pulse(0 {{vdd}} 0.2n 0.1n 0.1n 1 2)
+vstep step 0 dc 0
 bcp cinp 0 v = 0.6 + v(step)/2
 bcn cinn 0 v = 0.6 - v(step)/2
 xcomp cinp cinn lclk d db dout vdd 0 comparator
@@ -149,20 +147,32 @@ set num_threads=1
 op
 ac lin 1 {frequency} {frequency}
 write misc_ac.raw {currents}
-tran 1n {stop}
-write misc_tran.raw v(d) v(p2)
+tran 1n 2u
+write misc_tran.raw v(p2)
+{bisection}
 quit
 .endc
 .end
 """
 
+# The latch resolves within a few hundred ps at ff_hot. With steps of 0.2 ns and more, ngspice resolved inputs of
+# up to 16 mV the wrong way there, so each decision runs from reset with 10 ps steps.
+DECISION = """alter vstep dc = {level}
+tran 0.01n 2.5n 0 0.01n
+let decided = v(xcomp.outm)[length(time) - 1] lt v(xcomp.outp)[length(time) - 1]
+echo "decision {label} $&decided"
+"""
 
-def staircase():
-    points = [f"0 {COMPARATOR_STEPS[0]}"]
-    for index, level in enumerate(COMPARATOR_STEPS[1:], start=1):
-        start = index * PERIOD - 200e-9
-        points += [f"{start:.6g} {COMPARATOR_STEPS[index - 1]}", f"{start + 1e-9:.6g} {level}"]
-    return " ".join(points)
+
+def bisection():
+    """Control lines that check both ends of the comparator's range and bisect its threshold. Each tran makes a new
+    current plot, so the bounds are kept as variables."""
+    lines = [DECISION.format(level=-COMPARATOR_RANGE, label="low"), DECISION.format(level=COMPARATOR_RANGE, label="high"),
+             f"set low = {-COMPARATOR_RANGE}", f"set high = {COMPARATOR_RANGE}", f"repeat {COMPARATOR_STEPS}",
+             "let middle = ($low + $high)/2", 'set middle = "$&middle"', DECISION.format(level="$middle", label="middle"),
+             "if decided > 0.5", "  set high = $middle", "else", "  set low = $middle", "end", "end",
+             "let threshold = ($low + $high)/2", 'echo "comparator threshold $&threshold"']
+    return "\n".join(lines)
 
 
 # NETLIST
@@ -276,14 +286,25 @@ def operating_point(output, name):
         raise BlockError(f"{name}: output common mode {cm:.4f} V, more than 10 mV from 0.60 V")
 
 
-def comparator_offset(time, decision, vdd):
-    read = [np.interp(index * PERIOD + 200e-9, time, decision) > vdd / 2 for index in range(len(COMPARATOR_STEPS))]
-    changes = [index for index in range(1, len(read)) if read[index] != read[index - 1]]
-    if len(changes) != 1 or read[0]:
-        pattern = "".join("1" if bit else "0" for bit in read)
-        raise BlockError(f"the comparator's decisions over the staircase are not one rise from 0 to 1 ({pattern})")
-    index = changes[0]
-    return -(COMPARATOR_STEPS[index] + COMPARATOR_STEPS[index - 1]) / 2
+DECIDED = re.compile(r"(?m)^decision (low|high) (\S+)")
+THRESHOLD = re.compile(r"(?m)^comparator threshold (\S+)")
+
+
+def comparator_offset(output):
+    """Input-referred offset (the decision is 1 for input + offset > 0) from the bisection that the deck printed."""
+    ends = {label: float(value) for label, value in DECIDED.findall(output)}
+    if set(ends) != {"low", "high"}:
+        raise BlockError("the comparator's decisions at the ends of its range were not printed")
+    if ends["low"] != 0 or ends["high"] != 1:
+        raise BlockError(f"the comparator decided {ends['low']:g} at {-COMPARATOR_RANGE:g} V and {ends['high']:g} at "
+                         f"{COMPARATOR_RANGE:g} V, so its threshold is outside the range or its sign is wrong")
+    middles = len(re.findall(r"(?m)^decision middle ", output))
+    if middles != COMPARATOR_STEPS:
+        raise BlockError(f"the bisection printed {middles} decisions, {COMPARATOR_STEPS} expected")
+    match = THRESHOLD.search(output)
+    if not match:
+        raise BlockError("the comparator threshold was not printed")
+    return -float(match[1])
 
 
 def phase_length(time, phase, vdd):
@@ -306,10 +327,10 @@ def run_deck(folder, name, text, header, cells):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}: block parameters\n.include {header}\n.include {cells}\n{text}")
     try:
-        output, cpu = spicerun.run(deck, folder / f"{name}.log", minutes=5)
+        output, _ = spicerun.run(deck, folder / f"{name}.log", minutes=5)
     except spicerun.SpiceError as error:
         raise BlockError(str(error)) from None
-    return output, cpu
+    return output
 
 
 def read(folder, name):
@@ -320,7 +341,7 @@ def read(folder, name):
 
 
 def ota(folder, name, network, header, cells, vdd, beta_of, visits=""):
-    output, cpu = run_deck(folder, name, network + "\n" + OTA_CONTROL.format(name=name, visits=visits), header, cells)
+    output = run_deck(folder, name, network + "\n" + OTA_CONTROL.format(name=name, visits=visits), header, cells)
     operating_point(output, name)
     ac = read(folder, f"{name}_ac.raw")
     frequency, gain = open_loop(ac)
@@ -332,12 +353,13 @@ def ota(folder, name, network, header, cells, vdd, beta_of, visits=""):
     found = {"a0": float(magnitude[0]), "unity": crossing(frequency, magnitude, 1.0), "cp": cp, "white": white,
              "flicker": flicker, "slew": slew_rate(read(folder, f"{name}_step.raw"))}
     found["tau"] = 1 / (2 * math.pi * crossing(frequency, magnitude * beta_of(cp), 1.0))
-    return found, output, cpu
+    return found, output
 
 
 def measure(folder):
     """{parameter: (value, source)} of the model at this corner; BlockError when a run or a reading fails."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         header, cells = spicerun.environment("SIGNOFF_HEADER"), spicerun.environment("SIGNOFF_NETLIST")
         vdd, temp = float(spicerun.environment("SIGNOFF_VDD")), float(spicerun.environment("SIGNOFF_TEMP"))
@@ -348,9 +370,9 @@ def measure(folder):
     sizes = sorted({size for found in units.values() for size in found})
     unit_lines = "\n".join(f"vcap{index} cap{index} 0 dc 0 ac 1\nxcap{index} cap{index} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"
                            for index, (w, l) in enumerate(sizes))
-    misc = MISC.format(units=unit_lines, staircase=staircase(), frequency=INPUT_FREQUENCY,
-                       currents=" ".join(f"i(vcap{index})" for index in range(len(sizes))), stop=f"{len(COMPARATOR_STEPS) * PERIOD:.6g}")
-    _, misc_cpu = run_deck(folder, "misc", misc, header, cells)
+    misc = MISC.format(units=unit_lines, bisection=bisection(), frequency=INPUT_FREQUENCY,
+                       currents=" ".join(f"i(vcap{index})" for index in range(len(sizes))))
+    misc_output = run_deck(folder, "misc", misc, header, cells)
     ac = read(folder, "misc_ac.raw")
     unit_c = {size: float(abs(np.imag(rawfile.need(ac, f"i(vcap{index})")[0]))) / (2 * math.pi * INPUT_FREQUENCY)
               for index, size in enumerate(sizes)}
@@ -364,9 +386,9 @@ def measure(folder):
     def beta2(cp):
         return caps["ci2_f"] / (caps["ci2_f"] + caps["cs2a_f"] + caps["cs2b_f"] + cp)
 
-    first, output1, cpu1 = ota(folder, "ota1", ota1_network(), header, cells, vdd, beta1, trim_visits(vdd))
+    first, output1 = ota(folder, "ota1", ota1_network(), header, cells, vdd, beta1, trim_visits(vdd))
     offsets = trim_offsets(output1)
-    second, _, cpu2 = ota(folder, "ota2", OTA2, header, cells, vdd, beta2)
+    second, _ = ota(folder, "ota2", OTA2, header, cells, vdd, beta2)
     mim = f"netlist MIM units x the unit capacitance at this corner (.ac at {INPUT_FREQUENCY:g} Hz, misc.sp)"
     found = {"temp_c": (temp, "SIGNOFF_TEMP"), "vref_v": (reference_span(), "refp - refn of benches/harness.spice")}
     for name in CAPACITORS:
@@ -383,19 +405,18 @@ def measure(folder):
     found["ota1_offset_v"] = (offsets["code0"], "ota1 offset servo at code 0 (.op, ota1.sp)")
     found["trim_step_v"] = ((offsets["positive15"] - offsets["negative15"]) / 30,
                             "ota1 offset servo, (trim4=0 code 15 - trim4=1 code 15)/30 (.op, ota1.sp)")
-    found["comparator_offset_v"] = (comparator_offset(time, np.real(rawfile.need(tran, "d")), vdd),
-                                    f"comparator decisions on a {COMPARATOR_STEPS[1] - COMPARATOR_STEPS[0]:g} V staircase (.tran, misc.sp)")
+    found["comparator_offset_v"] = (comparator_offset(misc_output),
+                                    f"bisection of {COMPARATOR_STEPS} decisions from reset, 10 ps steps (.tran, misc.sp)")
     found["phase_s"] = (phase_length(time, np.real(rawfile.need(tran, "p2")), vdd), "median phase-2 width of clockgen (.tran, misc.sp)")
     bad = [name for name, (value, _) in found.items() if not math.isfinite(value)]
     if bad or set(found) != set(NAMES):
         raise BlockError(f"parameters not finite or not all found: {', '.join(bad or sorted(set(NAMES) ^ set(found)))}")
-    found["_cpu_s"] = (misc_cpu + cpu1 + cpu2, "ngspice CPU of the three block runs")
     return found
 
 
 def report(found):
     """Lines that name every parameter, its value and its run."""
-    return [f"* parameter {name} = {value:.6g} from {source}" for name, (value, source) in found.items() if not name.startswith("_")]
+    return [f"* parameter {name} = {value:.6g} from {source}" for name, (value, source) in found.items()]
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""Whole macro on transistors for 160 clocks at a DC input: density error and power."""
+"""Whole macro on transistors for 160 clocks at a DC input: density error and power, then the model at the same
+input with this corner's block parameters."""
 
 import os
 import re
@@ -7,12 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
+import block_params
 import charge_balance
 import density
+import model
 import rawfile
 import spicerun
 
 PERIOD = 500e-9
+MODEL_SEED = 20262
 CLOCKS = density.SETTLE + density.COUNT
 # pin probe: pin node
 POWER_PINS = {"vsense_vdd": "vdd", "vsense_refp": "refp", "vsense_refn": "refn", "vsense_ibias": "ibias"}
@@ -184,7 +188,7 @@ def main():
         vectors = rawfile.read(folder / "modulator.raw")
         time = rawfile.need(vectors, "time")
         bits = density.sample_bits(time, rawfile.need(vectors, "clk"), rawfile.need(vectors, "dout"), vdd / 2)
-        measured = density.weighted_density(bits)
+        weighted = density.weighted_density(bits)
         start = density.SETTLE * PERIOD
         power = sum(average(time, rawfile.need(vectors, pin) * rawfile.need(vectors, f"i({probe})"), start, CLOCKS * PERIOD)
                     for probe, pin in POWER_PINS.items())
@@ -193,7 +197,14 @@ def main():
         y1 = rawfile.need(vectors, "xdut.y1p") - rawfile.need(vectors, "xdut.y1n")
         full_scale = float(np.mean(rawfile.need(vectors, "refp") - rawfile.need(vectors, "refn")))
         balanced = charge_balance.corrected_density(bits, charge_balance.states(time, clock, y1, vdd / 2, CLOCKS), full_scale)
-    except (spicerun.SpiceError, rawfile.RawError, density.DensityError, MeasureError, charge_balance.BalanceError, ValueError) as error:
+
+        # MODEL AT THE SAME INPUT
+        measured = block_params.measure(folder / "blocks")
+        parameters = {name: value for name, (value, _) in measured.items()}
+        code = 16 * mode["trim_sign"] + mode["trim_magnitude"]
+        modelled = model.dc_density(parameters, vin_fs, folder / "model", MODEL_SEED, test=mode["test"], trim=code)
+    except (spicerun.SpiceError, rawfile.RawError, density.DensityError, MeasureError, charge_balance.BalanceError,
+            block_params.BlockError, model.ModelError, ValueError) as error:
         print(f"modulator_dc: error: {error}", file=sys.stderr)
         return 1
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}, vin_fs {vin_fs:g}, test {mode['test']}, trim4 {mode['trim_sign']} "
@@ -211,8 +222,11 @@ def main():
         tail = bits[density.SETTLE:]
         print(f"* plain density over clocks {density.SETTLE} to {bits.size}: {2 * tail.mean() - 1:.5f} ({int(tail.sum())} ones of {tail.size})")
     print(f"* density corrected by the change of integrator 1 over the counted clocks: {balanced:.5f}")
-    print(f"density = {measured:.5f}")
-    print(f"density_error_pct = {density.error_pct(measured, vin_fs):.4f}")
+    print("\n".join(block_params.report(measured)))
+    print(f"* model, seed {MODEL_SEED}, same input, mode and clocks: weighted density {modelled:.5f}")
+    print(f"density = {weighted:.5f}")
+    print(f"density_error_pct = {density.error_pct(weighted, vin_fs):.4f}")
+    print(f"model_error_pct = {100 * abs(modelled - weighted):.4f}")
     print(f"power_uw = {power * 1e6:.2f}")
     print(f"y1_cm_settle_mv = {max(settling[('common mode', 1)][0], settling[('common mode', 2)][0]) * 1e3:.4f}")
     print(f"y1_diff_settle_mv = {max(settling[('differential', 1)][0], settling[('differential', 2)][0]) * 1e3:.4f}")

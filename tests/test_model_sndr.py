@@ -1,0 +1,112 @@
+import math
+import re
+import types
+
+import pytest
+
+import model
+import model_sndr
+from conftest import MODEL_TYPICAL, ideal_model_parameters, typical_model_parameters
+
+BOLTZMANN = 1.380649e-23
+OSR = 128
+SIGNAL = 0.5 ** 2 * 10 ** (-6 / 10) / 2          # -6 dBFS tone power, V^2
+
+
+def typical_measured():
+    return {name: (value, f"{MODEL_TYPICAL.name}, typical budget") for name, value in typical_model_parameters().items()}
+
+
+def fake_block_params(monkeypatch, measure):
+    module = types.ModuleType("block_params")
+
+    class BlockError(Exception):
+        pass
+
+    module.BlockError = BlockError
+    module.measure = lambda folder: measure(folder, BlockError)
+    monkeypatch.setattr(model_sndr, "block_params", module)
+
+
+def budget_db(parameters, quantization):
+    """SNDR from the noise budget of the parameters: kT/C, OTA1 white folded, OTA1 flicker and quantization."""
+    p = parameters
+    gain = ((p["cs1_f"] + p["cg_f"]) / p["cs1_f"]) ** 2
+    beta1 = p["ci1_f"] / (p["ci1_f"] + p["cp1_f"] + p["cs1_f"] + p["cg_f"])
+    ktc = 4 * BOLTZMANN * (p["temp_c"] + 273.15) * (p["cs1_f"] + p["cg_f"]) / p["cs1_f"] ** 2 / OSR
+    white = p["ota1_white_v2hz"] * math.pi / 2 * beta1 * p["ota1_unity_hz"] / OSR * gain
+    flicker = p["ota1_flicker_v2"] * math.log(7812.5 / (4 * 2e6 / 2 ** 16)) * gain
+    return 10 * math.log10(SIGNAL / (ktc + white + flicker + quantization))
+
+
+def test_bench_prints_every_parameter_and_meets_the_budget(tmp_path, capsys):
+    sndr = model_sndr.bench(typical_measured(), tmp_path, corner="tt")
+    out = capsys.readouterr().out
+    for name in model.PARAMETERS:
+        assert re.search(rf"^\*   {name} +\S+ .*\(model_typical\.toml, typical budget\)$", out, re.M), name
+    assert "seed 20261, 1024 settling clocks then 65536 analysed" in out
+    assert "clocks a second" in out
+    assert re.search(r"y1p \+\d+\.\d/-\d+\.\d mV", out)
+    ideal = model_sndr.bench({name: (value, "ideal") for name, value in ideal_model_parameters().items()}, tmp_path / "ideal")
+    quantization = SIGNAL / 10 ** (ideal / 10)
+    assert sndr == pytest.approx(budget_db(typical_model_parameters(), quantization), abs=1.0)
+    assert 80 < sndr < ideal - 3
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "not a pair", "no source", "nan"])
+def test_bad_block_parameters_fail(tmp_path, change):
+    measured = typical_measured()
+    if change == "missing":
+        del measured["cp2_f"]
+    elif change == "extra":
+        measured["cp3_f"] = (1e-13, "x")
+    elif change == "not a pair":
+        measured["cp2_f"] = 0.3e-12
+    elif change == "no source":
+        measured["cp2_f"] = (0.3e-12, " ")
+    else:
+        measured["cp2_f"] = (float("nan"), "x")
+    with pytest.raises(model_sndr.BenchError):
+        model_sndr.bench(measured, tmp_path)
+    assert not list(tmp_path.glob("*.bits"))
+
+
+def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
+    measured = typical_measured()
+    fake_block_params(monkeypatch, lambda folder, error: measured)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_LEVEL_DBFS", "-20")
+    assert model_sndr.main() == 0
+    out = capsys.readouterr().out
+    assert "at -20 dBFS, 0.0500 V peak differential" in out
+    assert "block runs CPU" in out
+    figure = float(re.search(r"^sndr_db = (\S+)$", out, re.M)[1])
+    assert 64 < figure < 72      # 14 dB under the -6 dBFS figure
+
+
+def test_main_fails_on_block_errors(tmp_path, monkeypatch, capsys):
+    def broken(folder, error):
+        raise error("ngspice failed on ota1_noise")
+
+    fake_block_params(monkeypatch, broken)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model_sndr.main() == 1
+    assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_folder_or_with_a_garbled_level(tmp_path, monkeypatch):
+    fake_block_params(monkeypatch, lambda folder, error: typical_measured())
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_sndr.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_LEVEL_DBFS", "loud")
+    assert model_sndr.main() == 1
+
+
+def test_main_fails_when_the_model_fails(tmp_path, monkeypatch):
+    measured = typical_measured()
+    measured["tau1_s"] = (-1e-9, "x")       # passes the finite check, refused by the model itself
+    fake_block_params(monkeypatch, lambda folder, error: measured)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model_sndr.main() == 1
