@@ -102,13 +102,13 @@ def search(tmp_path, offset_mv, engine=ROOT / trim_logic.ENGINE):
 
 
 def test_positive_offset_takes_trim4_and_rounds_up(tmp_path):
-    result = search(tmp_path, 3.7)
+    result = search(tmp_path, 4.0)      # 5.67 steps of 0.705 mV
     assert result["ideal"] == "1/6" and result["fused"] == "1/6" and result["verdict"] == "PASS"
-    assert result["residual"] == pytest.approx(3.7 - 6 * 0.5714, abs=1e-3)
+    assert result["residual"] == pytest.approx(4.0 - 6 * 0.705, abs=1e-3)
 
 
 def test_negative_offset_rounds_down_after_the_neighbour(tmp_path):
-    result = search(tmp_path, -5.3)
+    result = search(tmp_path, -6.5)     # 9.22 steps
     assert result["fused"] == "0/9" and result["verdict"] == "PASS"
 
 
