@@ -137,6 +137,9 @@ Trim direction read backwards from the start state
   (-0.0102), and code 15 gives +0.0221 with trim[4] = 0 and -0.0221 with trim[4] = 1 (corrected +/-0.0216). So
   trim[4] = 1 lowers the count of ones, as the pin is defined, and the circuit and ota1_offset's reading stay as
   they were.
+  On the drawn ota1 (commit fd41f40 circuit, ``make trim-direction``), code 15 gives +0.02163 with trim[4] = 0 and
+  -0.02163 with trim[4] = 1 (corrected +0.02164 and -0.02158), against +/-0.0212 from the 10.576 mV range that
+  ota1_offset measures at tt, so the step on the transistors is within 3 % of the offset bench's.
 
 Boosted level tied to the cap corner
   The MOS dummies that bring every boosted net to the same gate load do not follow the MIM corner, whereas Cb does,

@@ -16,11 +16,12 @@ spikes included, and the settled level of each integrator output at the end of e
 drawn ota1 (commit f6262f2), the phase-end levels lie between 0.4725 and 0.7146 V, inside the 0.25 to 0.75 V switch
 window. The instantaneous peak of integrator 1 reaches 185 mV from 0.60 V (0.785 V) in the switching spikes.
 
-The trim-direction record of commit e34ef3a ran on a machine shared with other runs. Code +15 with trim[4] = 0 gave
-a weighted density of +0.02163 (charge balance +0.02164) against +0.0212 from the 10.576 mV range that ota1_offset
-measures at tt, and codes 0 gave 0. The run at code 15 with trim[4] = 1 did not finish within the bench's
-30 minutes, so that side is not in this record. The earlier record (schematic ota1) gave -0.0216 there.
+The trim-direction record was made on commit fd41f40, whose circuit is that of e34ef3a. In test mode at tt, code
++15 gave a weighted density of +0.02163 with trim[4] = 0 and -0.02163 with trim[4] = 1 (charge balance +0.02164
+and -0.02158), against +/-0.0212 from the 10.576 mV range that ota1_offset measures at tt, and code 0 gave 0 with
+either sign.
 
-The crossings record of commit e34ef3a holds boost, cmfb_start and both loop benches at every crossing, all met.
-The modulator_dc part was stopped before it finished, to leave the machine to a CI run, so the whole macro at
-+0.5 FS is not in this record.
+The crossings record holds boost, cmfb_start and both loop benches (run on commit fd41f40) and modulator_dc at
++0.5 FS (run on commit d59c707, whose modulator_dc and circuit are those of fd41f40) at every crossing. Every row
+that these benches print was met. The whole macro at +0.5 FS gave density errors of 0.0962 % FS at ss_cold,
+0.2404 % at ss_cold_caplow, 0.0962 % at ff_hot_caphigh and 0.1923 % at ff_hot with vdd = 1.14 V.
