@@ -3,7 +3,7 @@ CONFIGS := $(CONFIG) signoff/ota1.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
-.PHONY: sim test unit signoff pending layout swing trim-start crossings plots cm-kick trim-direction
+.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -44,8 +44,19 @@ crossings:
 	  signoff sim $(CONFIG) modulator_dc --corner ss_cold,ss_cold_caplow,ff_hot_caphigh --at vin_fs=0.5 -j 3 --out build/crossings/macro_locked; \
 	  signoff sim $(CONFIG) modulator_dc --corner ff_hot --at vdd=1.14 --at vin_fs=0.5 --out build/crossings/macro_ff_low ) 2>&1 | tee $(RECORDS)/crossings.txt
 
+# Each plot names its run, so name the sign-off run when it is not the last one in build/.
+PLOT_RUN ?= build/signoff/boostmod
+PLOT_RUN_NAME ?= last make test, ota1 extracted
+SWING_RUN_NAME ?= make swing record, f6262f2
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py --signoff $(PLOT_RUN) --signoff-name "$(PLOT_RUN_NAME)" --swing-name "$(SWING_RUN_NAME)"
+
+boost-corners:
+	mkdir -p $(RECORDS)
+	( for corner in ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) boost --corner $$corner --out build/plots/boost_$$corner; \
+	    cat build/plots/boost_$$corner/spec/boost/$$corner/post.log; \
+	  done ) 2>&1 | tee $(RECORDS)/boost_corners.txt
 
 cm-kick:
 	mkdir -p $(RECORDS)
@@ -55,3 +66,27 @@ trim-direction:
 	mkdir -p $(RECORDS)
 	( signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0 --at test=1 --at trim_sign=0,1 --at trim_magnitude=0,15 -j 3 --out build/trim_direction; \
 	  signoff sim $(CONFIG) ota1_offset --corner tt --samples 0 --out build/trim_direction_offset ) 2>&1 | tee $(RECORDS)/trim_direction.txt
+
+# The code is chosen at 27 C on the sample with the largest untrimmed offset of those drawn at tt, and held at 0 C
+# and 70 C. signoff draws samples 1 to N, so the second run repeats every sample up to the chosen one.
+DRIFT_SAMPLES := 20
+trim-drift:
+	mkdir -p $(RECORDS)
+	( signoff sim $(CONFIG) ota1_offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 --out build/trim_drift/tt; \
+	  pick=$$($(PYTHON) tools/trim_drift.py pick build/trim_drift/tt --samples $(DRIFT_SAMPLES)) && echo "$$pick" && set -- $$pick && \
+	  signoff sim $(CONFIG) ota1_offset --corner tt --at temp=0,70 --at fused_code=$$4 --samples $$6 -j 2 --out build/trim_drift/ends; \
+	  $(PYTHON) tools/trim_drift.py report build/trim_drift/tt build/trim_drift/ends --samples $(DRIFT_SAMPLES) ) 2>&1 | tee $(RECORDS)/trim_drift.txt
+
+# The model's parameters come from the block runs that model_sndr makes at each corner. The spectrum plot is made
+# at ff_hot, the worst corner of the noise budget.
+MODEL_CORNERS := tt ss_cold ff_hot
+SPECTRUM_CORNER := ff_hot
+model-sweep:
+	mkdir -p $(RECORDS)
+	for corner in $(MODEL_CORNERS); do \
+	  run=build/model_sweep/$$corner; plot=""; \
+	  if [ $$corner = $(SPECTRUM_CORNER) ]; then plot="--plot doc/model_spectrum.png"; fi; \
+	  ( signoff sim $(CONFIG) model_sndr --corner $$corner --out $$run; \
+	    $(PYTHON) tools/model_sweep.py $$run/spec/model_sndr/$$corner --folder $$run/sweep $$plot \
+	      --name "model_sndr at $$corner" ) 2>&1 | tee $(RECORDS)/model_sweep_$$corner.txt; \
+	done

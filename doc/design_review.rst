@@ -69,7 +69,8 @@ and D1 to D8 from a review of the first transistor-level runs.
      - The trim step grows with absolute temperature, so a code fused at 27 C leaves more residual at 0 C and 70 C.
      - medium
      - Production trims at 27 C and the datasheet states the residual at both ends.
-     - Not built yet: the recorded run comes with the datasheet and is on the pending list.
+     - ``make trim-drift`` (recorded in doc/records): the code is chosen at tt on the worst of 20 mismatch samples
+       and held at 0 C and 70 C through ota1_offset's fused_code parameter. The datasheet states the result.
    * - R9
      - The boost bench ran with test fixed, so one of the two phase-1-delayed drivers was never judged.
      - medium

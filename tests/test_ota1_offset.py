@@ -27,11 +27,11 @@ rload magnitude 0 1meg
 """
 
 
-def run(tmp_path, offset, up=0.5, down=0.5, common=0.6):
+def run(tmp_path, offset, up=0.5, down=0.5, common=0.6, fused=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     deck = tmp_path / "toy.sp"
-    deck.write_text(TOY.format(offset=offset, up=up, down=down, common=common, search=ota1_offset.search(1.2)))
+    deck.write_text(TOY.format(offset=offset, up=up, down=down, common=common, search=ota1_offset.search(1.2, fused)))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     return ota1_offset.figures(done.stdout)
@@ -161,3 +161,40 @@ def test_transient_op_fallback_fails():
     output = "visit untrimmed sign 0 magnitude 0 offset_mv 0.1 cm_v 0.6\nNote: Transient op started\n"
     with pytest.raises(netlist.NetlistError, match="transient op"):
         ota1_offset.figures(output)
+
+
+# FUSED CODE
+def test_fused_code_reads_sign_and_magnitude():
+    assert ota1_offset.fused_code("-3.0") == (1, 3)
+    assert ota1_offset.fused_code("12") == (0, 12)
+    assert ota1_offset.fused_code("-0.0") == (0, 0)
+    assert ota1_offset.fused_code(None) is None
+    assert ota1_offset.fused_code("") is None
+    for garbled in ("2.5", "16", "-16", "two"):
+        with pytest.raises(netlist.NetlistError, match="fused_code"):
+            ota1_offset.fused_code(garbled)
+
+
+def test_search_without_a_fused_code_is_unchanged():
+    assert ota1_offset.search(1.2) == ota1_offset.search(1.2, None)
+    assert "fused" not in ota1_offset.search(1.2)
+    with_fused = ota1_offset.search(1.2, (1, 6))
+    assert with_fused.replace("\n".join(ota1_offset.visit(1.2, 1, 6, "fused")) + "\n", "") == ota1_offset.search(1.2)
+    assert with_fused.index("visit fused") < with_fused.index("alter eservo")
+
+
+def test_fused_code_is_measured_on_its_own_side(tmp_path):
+    visits, code, residual, _, _ = run(tmp_path, 3.1, up=0.5, down=0.6, fused=(1, 2))
+    assert code == (1, 5)
+    assert residual == pytest.approx(0.1, abs=1e-6)
+    assert ota1_offset.fused_offset(visits, (1, 2)) == pytest.approx(1.9, abs=1e-6)
+    visits, _, _, _, _ = run(tmp_path, 3.1, up=0.5, down=0.6, fused=(0, 2))
+    assert ota1_offset.fused_offset(visits, (0, 2)) == pytest.approx(4.1, abs=1e-6)
+
+
+def test_fused_visit_missing_or_wrong_fails():
+    visits = [("chosen", 1.0, 6.0, 0.1, 0.6)]
+    with pytest.raises(netlist.NetlistError, match="0 times"):
+        ota1_offset.fused_offset(visits, (1, 6))
+    with pytest.raises(netlist.NetlistError, match="fused code"):
+        ota1_offset.fused_offset([("fused", 0.0, 6.0, 3.1, 0.6)], (1, 6))

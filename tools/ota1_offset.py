@@ -57,7 +57,20 @@ def visit(vdd, sign, magnitude, label):
         f'echo "visit {label} sign {sign} magnitude {magnitude} offset_mv $&offset cm_v $&cm"']
 
 
-def search(vdd):
+def fused_code(text):
+    """(trim4, magnitude) of a signed code from SIGNOFF_FUSED_CODE, where a negative code sets trim[4]; None if unset."""
+    if text is None or not text.strip():
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise netlist.NetlistError(f"fused_code {text!r} is not a number") from None
+    if value != round(value) or abs(value) > 15:
+        raise netlist.NetlistError(f"fused_code {text!r} is not a whole code from -15 to +15")
+    return int(value < 0), abs(round(value))
+
+
+def search(vdd, fused=None):
     """Sign at code 0, magnitude bits from the MSB, then the neighbouring code; as the trim engine does it."""
     lines = [*visit(vdd, 0, 0, "untrimmed"), "set offset0 = \"$&offset\"", "set sign = 0", "if offset > 0",
              "  set sign = 1", "end", "set magnitude = 0"]
@@ -68,7 +81,10 @@ def search(vdd):
               "set next = \"$&next\"", "set chosen = $magnitude", "if $magnitude < 15",
               *("  " + line for line in visit(vdd, "$sign", "$next", "neighbour")),
               "  if abs(offset) < abs($kept)", "    set chosen = $next", "  end", "end",
-              *visit(vdd, "$sign", "$chosen", "chosen"), f"alter eservo gain = {-SERVO_GAIN['range']}",
+              *visit(vdd, "$sign", "$chosen", "chosen")]
+    if fused is not None:
+        lines += visit(vdd, *fused, "fused")
+    lines += [f"alter eservo gain = {-SERVO_GAIN['range']}",
               *visit(vdd, 0, 15, "full_positive"), *visit(vdd, 1, 15, "full_negative")]
     return "\n".join(lines)
 
@@ -93,10 +109,22 @@ def figures(output):
     return visits, (round(sign), round(magnitude)), abs(residual), abs(untrimmed), span
 
 
+def fused_offset(visits, fused):
+    """Signed offset at the fused code, which the search visited under the label fused."""
+    found = [(sign, magnitude, offset) for label, sign, magnitude, offset, _ in visits if label == "fused"]
+    if len(found) != 1:
+        raise netlist.NetlistError(f"the search reported the fused code {len(found)} times, not once")
+    sign, magnitude, offset = found[0]
+    if (round(sign), round(magnitude)) != fused:
+        raise netlist.NetlistError(f"the search visited trim4 {sign:.0f} magnitude {magnitude:.0f} for the fused code {fused}")
+    return offset
+
+
 def main():
     try:
         folder = Path(spicerun.environment("SIGNOFF_DIR"))
         vdd = float(spicerun.environment("SIGNOFF_VDD"))
+        fused = fused_code(os.environ.get("SIGNOFF_FUSED_CODE"))
         rename = {"xota1": {0: "servo_p", 1: "servo_n"}}
         stop = SETTLE_CLOCKS * PERIOD
         body = macro_netlist.body(keep=KEEP, rename=rename)
@@ -105,10 +133,11 @@ def main():
         circuit = CIRCUIT.format(body=body, servo=-SERVO_GAIN["measure"])
         deck = folder / "offset.sp"
         deck.write_text(macro_netlist.linear_deck("ota1 offset and trim search", circuit, HELD,
-                                                  settled, search(vdd)))
+                                                  settled, search(vdd, fused)))
         output, cpu = spicerun.run(deck, folder / "offset.log")
         report = macro_netlist.held_report(output, HELD, settled.levels)
         visits, code, residual, untrimmed, span = figures(output)
+        held_offset = None if fused is None else fused_offset(visits, fused)
     except (spicerun.SpiceError, netlist.NetlistError, KeyError, ValueError) as error:
         print(f"ota1_offset: error: {error}", file=sys.stderr)
         return 1
@@ -120,6 +149,8 @@ def main():
     print(f"residual_mv = {residual:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"range_mv = {span:.4f}")
+    if held_offset is not None:
+        print(f"fused_offset_mv = {held_offset:.4f}")
     return 0
 
 

@@ -1,0 +1,427 @@
+boostmod datasheet
+==================
+
+Design
+------
+
+boostmod is a SKY130 hard macro that digitises the sensed output voltage or current of a 1.2 V buck domain. It is a
+fully differential, second-order, 1-bit switched-capacitor delta-sigma modulator. It samples at 2 MHz with an
+oversampling ratio of 128, which gives a 7.8 kHz band, and its full scale is +/-0.5 V differential about a 0.5 V
+input common mode (refp - refn).
+
+Two delaying SC integrators in the Boser-Wooley form feed a StrongARM comparator and an SR latch. Integrator 1
+samples the input on 2 pF per side (a1 = b1 = 1/8) and integrator 2 has a2 = 1/6 and b2 = 1/24. A 16 fF
+resonator branch from integrator 2 back into integrator 1 moves the NTF zeros into the band. The coefficients keep
+both integrator outputs inside the 0.25 to 0.75 V switch window up to 0.9 of full scale, which is the stated stable
+input range.
+
+Every sampling, DAC, resonator and SC CMFB switch is a single nfet_01v8_lvt. Eight clock-boost drivers lift their
+gates to VDD(1 + k), with k = 0.453 at tt. Each driver has a cross-coupled g5v0d10v5 doubler that recharges a MIM
+bootstrap capacitor. The switches therefore stay fast at 1.14 V, while no 1.8 V device sees more than 1.95 V.
+
+The first integrator's OTA (ota1) is a two-stage Miller-compensated amplifier with a common-centroid pfet_01v8_lvt
+input pair at 0.3 V common mode, a 0.6 V output common mode and an SC CMFB. Its first-stage loads carry a 5-bit
+sign-magnitude current trim, whose bits are pins. ota1 is the drawn block, and every figure below that involves it
+comes from its extracted layout. The other blocks are schematics with junction areas and estimated wire loads.
+
+.. image:: ota1_layout.png
+   :width: 60 %
+
+.. image:: modulator_tt.png
+   :width: 70 %
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 34 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V, 0 V
+     -
+   * - inp, inn
+     - input
+     - 0.5 V common mode, within +/-0.9 FS
+     - sensed signal
+   * - refp, refn
+     - input
+     - 0.75 V, 0.25 V
+     - references, which also feed a 9.6 uA divider string
+   * - ibias
+     - input
+     - 5 uA into the pin, pin at about 0.56 V
+     - bias current
+   * - clk
+     - input
+     - 2 MHz, 50 % duty
+     - sampling clock, phase 1 while high
+   * - test
+     - input
+     - 1 shorts the input
+     - trim test mode, changed only while clk is low
+   * - trim[4:0]
+     - input
+     - sign-magnitude
+     - offset trim; trim[4] = 1 lowers the count of ones
+   * - dout
+     - output
+     - CMOS
+     - bitstream, 1 for a positive input, valid at the falling edge of clk
+
+The testbenches drive inp and inn through 1 kOhm with 10 pF at each pin, refp and refn through 100 Ohm with 100 pF,
+clk with 1 ns edges through 100 Ohm, and ibias from 5.56 V through 1 MOhm. dout drives 20 fF.
+
+Performance
+-----------
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.26 V,
+70 C, resistors and capacitors low). The boost rows are also judged at ss_cold_caplow and ff_hot_caphigh, where the
+capacitor corner works against the boosted level. Mismatch rows draw 20 samples with fixed seeds at ss_cold and
+ff_hot.
+
+Unless a row says otherwise, the figures come from the sign-off run of ``make test`` on a clean clone of commit
+deefc28, which ended OPEN for boostmod and PASS for ota1. The source column says whether a figure comes from the
+model, the schematic or the extracted layout. "Schematic, ota1 extracted" is the whole macro with the drawn ota1.
+Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 13 16 14 22
+
+   * - Figure
+     - Limit
+     - Value
+     - Worst corner
+     - Source
+     - Run
+   * - Density error at -0.5, 0 and +0.5 FS
+     - at most 1 % FS
+     - 0.240 % FS
+     - tt, -0.5 FS
+     - schematic, ota1 extracted
+     - modulator_dc, deefc28
+   * - Density error at -0.5, 0 and +0.5 FS, three corners
+     - at most 2 % FS
+     - 0.337 % FS
+     - ff_hot, -0.5 FS
+     - schematic, ota1 extracted
+     - modulator_dc, deefc28
+   * - Density error at -0.9 and +0.9 FS
+     - none
+     - 0.385 % FS
+     - tt, -0.9 FS
+     - schematic, ota1 extracted
+     - ``make swing``, f6262f2
+   * - Integrator levels at the phase ends, -0.9 and +0.9 FS
+     - 0.25 to 0.75 V
+     - 0.4725 to 0.7146 V
+     - tt
+     - schematic, ota1 extracted
+     - ``make swing``, f6262f2
+   * - Total power
+     - at most 380 uW
+     - 159.31 uW
+     - tt, 0 FS
+     - schematic, ota1 extracted
+     - modulator_dc, deefc28
+   * - Lowest boosted gate high
+     - at least 1.60 V
+     - 1.6242 V
+     - ss_cold_caplow
+     - schematic, ota1 extracted
+     - boost, deefc28
+   * - Highest boosted gate level
+     - at most 1.90 V
+     - 1.8739 V
+     - ff_hot_caphigh
+     - schematic, ota1 extracted
+     - boost, deefc28
+   * - Largest voltage on a 1.8 V device
+     - at most 1.95 V
+     - 1.8776 V
+     - ff_hot_caphigh
+     - schematic, ota1 extracted
+     - boost, deefc28
+   * - Input offset before trim
+     - at most 7.5 mV
+     - 1.8727 mV
+     - ff_hot, sample 9 of 20
+     - schematic, ota1 extracted
+     - ota1_offset, deefc28
+   * - Residual offset, code chosen at the corner
+     - at most 0.5 mV
+     - 0.4424 mV
+     - ff_hot, sample 18 of 20
+     - schematic, ota1 extracted
+     - ota1_offset, deefc28
+   * - Trim range, smaller side
+     - at least 7.5 mV
+     - 7.8259 mV
+     - ss_cold, sample 13 of 20
+     - schematic, ota1 extracted
+     - ota1_offset, deefc28
+   * - Residual offset at 0 C and 70 C, code fused at 27 C
+     - none
+     - 0.383 mV at 0 C, 0.285 mV at 70 C
+     - tt, sample 9 of 20
+     - schematic, ota1 extracted
+     - ``make trim-drift``
+   * - ota1 input noise, 10 Hz to 7.8 kHz, in the macro
+     - at most 10 uV rms
+     - 3.52 uV rms
+     - ff_hot
+     - schematic, ota1 extracted
+     - ota1_noise, deefc28
+   * - ota1 input noise, 10 Hz to 7.8 kHz, alone
+     - at most 10 uV rms
+     - 4.74 uV rms
+     - ff_hot
+     - extracted
+     - ota1_alone, deefc28
+   * - Integrator 1 phase margin
+     - at least 55 deg
+     - 66.2 deg
+     - tt
+     - schematic, ota1 extracted
+     - int1_loop, deefc28
+   * - Integrator 1 common-mode phase margin
+     - at least 55 deg
+     - 74.97 deg
+     - ff_hot
+     - schematic, ota1 extracted
+     - int1_loop, deefc28
+   * - Integrator 2 phase margin
+     - at least 55 deg
+     - 80.51 deg
+     - ff_hot
+     - schematic, ota1 extracted
+     - int2_loop, deefc28
+   * - Integrator 2 common-mode phase margin
+     - at least 55 deg
+     - 99.15 deg
+     - ff_hot
+     - schematic, ota1 extracted
+     - int2_loop, deefc28
+   * - Output common-mode error 40 clocks after a start from either rail
+     - at most 30 mV
+     - 6.72 mV
+     - ff_hot, from vdd
+     - schematic, ota1 extracted
+     - cmfb_start, deefc28
+   * - Input common-mode error 40 clocks after a start from either rail
+     - at most 30 mV
+     - 9.60 mV
+     - ss_cold, from vdd
+     - schematic, ota1 extracted
+     - cmfb_start, deefc28
+   * - SNDR, 1 kHz at -6 dBFS
+     - at least 80 dB
+     - 82.63 dB
+     - tt
+     - model
+     - ``make model-sweep``
+   * - SNDR, stretch figure
+     - at least 84 dB
+     - 82.63 dB, missed
+     - tt
+     - model
+     - ``make model-sweep``
+   * - Model against transistors, weighted DC density
+     - at most 0.5 % FS
+     - not yet measured
+     -
+     - model
+     -
+   * - Trim engine bench, reset test, routing and slack
+     - none failing, slack at least 0 ns
+     - not yet measured
+     -
+     -
+     -
+
+The SNDR figures come from model_sndr runs made outside CI by ``make model-sweep``, with the parameters that each
+run measured in its own block runs at the corner. The noise of the clocked circuit in those block runs is an
+estimate from .noise. The model's SNDR is 82.63 dB at tt, 83.37 dB at ss_cold and 82.64 dB at ff_hot, which meets
+the 80 dB row at every corner and misses the 84 dB stretch figure, as the noise budget predicted with 2 pF sampling
+capacitors.
+
+The density is the triangular-weighted count over 128 clocks after 32 clocks of settling. The +/-0.9 FS points come
+from an earlier commit of the circuit (its power was 142.67 uW against 159.31 uW at deefc28), so they show the
+stable range rather than the present error.
+
+``make crossings`` ran boost, cmfb_start and both loop benches at ss_cold, at the two passive crossings and at
+ff_hot with vdd = 1.14 V on the circuit of deefc28, and every row that they print was met there. Its whole-macro part
+at +0.5 FS has not been run to the end.
+
+The plots below name their runs. The boosted gate is shown at ss_cold and ff_hot, with the two boost limits dashed.
+
+.. image:: density_tt.png
+   :width: 60 %
+
+.. image:: boost_corners.png
+   :width: 75 %
+
+SNDR against level
+------------------
+
+The model was run for a tone near 1 kHz at each level, with the parameters of the model_sndr run at each corner
+(``make model-sweep``). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Level (dBFS)
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - -80
+     - 10.86
+     - 11.52
+     - 9.91
+   * - -70
+     - 19.72
+     - 20.29
+     - 19.55
+   * - -60
+     - 29.31
+     - 30.25
+     - 28.68
+   * - -50
+     - 39.40
+     - 39.95
+     - 38.79
+   * - -40
+     - 50.07
+     - 50.75
+     - 49.27
+   * - -30
+     - 59.86
+     - 60.12
+     - 59.25
+   * - -20
+     - 69.96
+     - 70.09
+     - 69.13
+   * - -10
+     - 79.93
+     - 80.24
+     - 79.29
+   * - -6
+     - 82.63
+     - 83.37
+     - 82.64
+   * - -3
+     - 85.04
+     - 86.17
+     - 85.37
+   * - -1
+     - 81.00
+     - 80.87
+     - 81.07
+   * - 0
+     - 48.50
+     - 48.62
+     - 48.45
+
+.. image:: model_spectrum.png
+   :width: 75 %
+
+Trim procedure
+--------------
+
+The offset trim is set in production at 27 C by the trim engine, with the macro running from its normal clock and
+references:
+
+- The engine asserts test, which opens the input switches and ties both sampling capacitors' bottom plates to
+  0.50 V, so the modulator converts its own input offset.
+- For every step it counts the ones in dout over 32768 clocks. One trim step (0.70 mV at tt) moves the count by
+  about 23.
+- At code 0 the sign of the offset is taken. More ones than half the clocks means a positive offset, which
+  trim[4] = 1 corrects.
+- trim[3:0] is searched from the MSB. A bit is kept when the offset still has the sign found at code 0.
+- One last count at the next code up rounds the result to the nearer code.
+- The code is fused. An unblown fuse reads code 0, which is untrimmed.
+
+This is seven counts, about 115 ms at 2 MHz. trim[4] = 1 lowers the count of ones and acts as if the magnitude times
+the step were subtracted from (inp - inn). In test mode at tt, code +15 with trim[4] = 0 gave a weighted density of
++0.0216 against +0.0212 from the 10.58 mV range that ota1_offset measures at tt (``make trim-direction``).
+ota1_offset runs the same search at the operating point, and it makes every trim figure in this datasheet. The
+engine itself and its bench, reset test and timing are not yet measured.
+
+Offset before and after trim
+----------------------------
+
+The step is set by constant-current half units in the first-stage loads. Each load carries 7.5 units at every code,
+so the output common mode does not move with the code. Because the input pair is in weak inversion, the step grows
+with absolute temperature, while a threshold-mismatch offset does not. A code fused at 27 C therefore leaves more
+residual at 0 C and 70 C than the code that the search would choose there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Offset before trim, worst of 20
+     - Residual, code chosen there
+     - Step
+     - Run
+   * - ss_cold
+     - 1.868 mV
+     - 0.297 mV
+     - 0.536 to 0.568 mV
+     - ota1_offset, deefc28
+   * - tt
+     - 1.867 mV
+     - 0.342 mV
+     - 0.685 to 0.718 mV
+     - ``make trim-drift``
+   * - ff_hot
+     - 1.873 mV
+     - 0.442 mV
+     - 0.852 to 0.887 mV
+     - ota1_offset, deefc28
+
+The step is the offset change from code -15 to +15, divided by 30. At each of the three corners the 20 samples have
+a standard deviation of 0.77 mV before trim, against the 1.2 mV that the design allows. The samples use the same
+seeds at every corner, and sample 9 is the worst before trim at all three.
+
+Production trims at 27 C only, so we held the code fused at 27 C across the temperature range on the worst sample
+at tt (``make trim-drift``, recorded in doc/records). Sample 9 has the largest untrimmed offset of the 20, and the
+search fuses code -2 (trim[4] = 1, magnitude 2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 16 25 22
+
+   * - Temperature
+     - Offset before trim
+     - Step
+     - Residual with code -2 held
+     - Residual, code chosen there
+   * - 0 C
+     - +1.872 mV
+     - 0.687 mV
+     - +0.383 mV
+     - -0.324 mV (code -3)
+   * - 27 C
+     - +1.867 mV
+     - 0.707 mV
+     - +0.341 mV
+     - +0.341 mV (code -2)
+   * - 70 C
+     - +1.864 mV
+     - 0.736 mV
+     - +0.285 mV
+     - +0.285 mV (code -2)
+
+The step grows by 7 % from 0 C to 70 C, less than absolute temperature alone would give, and the residual with the
+fused code stays within 0.5 mV at both ends on this sample. Only one sample was run at the ends, so this is not a
+statistical bound. Note that the specification's 0.5 mV row holds the code chosen at each corner, which the
+mismatch rows above judge.

@@ -1,0 +1,4 @@
+* tt sample 1
+.option seed=1
+.temp 27
+.param vdd=1.2

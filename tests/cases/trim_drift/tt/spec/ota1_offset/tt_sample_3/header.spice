@@ -1,0 +1,4 @@
+* tt_sample_3
+.option seed=3
+.temp 27
+.param vdd=1.2

@@ -98,7 +98,10 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | `make cm-kick` | cmfb_start from a 10 mV common-mode kick at tt |
 | `make trim-direction` | the whole macro in test mode at codes 0, +15 and -15, and ota1_offset at tt |
 | `make crossings` | boost, cmfb_start, both loop benches and modulator_dc at +0.5 FS at ss_cold, ff_hot at 1.14 V and the two passive crossings |
-| `make plots` | the PNG plots in `doc/` from the last tt runs |
+| `make trim-drift` | ota1_offset on 20 samples at tt, then the worst sample's code held at 0 C and 70 C |
+| `make boost-corners` | the boost bench at ss_cold and ff_hot, for the datasheet plot |
+| `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, and the spectrum plot at ff_hot |
+| `make plots` | the PNG plots in `doc/` from the last sign-off run, the swing record and the boost-corners runs |
 
 ## Pins
 
@@ -123,4 +126,4 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search) |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, recorded runs and plots |
+| doc/ | datasheet, design review, design notes, recorded runs and plots |
