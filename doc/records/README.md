@@ -15,9 +15,11 @@ its bench, corner and parameters.
 | model_sweep_tt.txt, model_sweep_ss_cold.txt, model_sweep_ff_hot.txt | `make model-sweep` | model_sndr at the corner, then the model from -80 to 0 dBFS with the parameters of that run |
 
 The swing record gives the largest instantaneous excursion from 0.60 V per side after settling, switching
-spikes included, and the settled level of each integrator output at the end of each phase. At +/-0.9 FS with the
-drawn ota1 (commit f6262f2), the phase-end levels lie between 0.4725 and 0.7146 V, inside the 0.25 to 0.75 V switch
-window. The instantaneous peak of integrator 1 reaches 185 mV from 0.60 V (0.785 V) in the switching spikes.
+spikes included, and the settled level of each integrator output at the end of each phase. At +/-0.9 FS on the
+circuit of commit 897663e, the phase-end levels lie between 0.4971 and 0.7139 V, inside the 0.25 to 0.75 V switch
+window. The instantaneous peak of integrator 1 reaches 166.5 mV from 0.60 V (0.767 V) in the switching spikes. The
+density errors are 0.4327 % FS at -0.9 FS and 0.0962 % FS at +0.9 FS, and the model, run at the same input with the
+tt block parameters, differs from the transistors by 0.3846 and 0.0481 % FS.
 
 The trim-direction record was made on commit fd41f40, whose circuit is that of e34ef3a. In test mode at tt, code
 +15 gave a weighted density of +0.02163 with trim[4] = 0 and -0.02163 with trim[4] = 1 (charge balance +0.02164
