@@ -324,3 +324,44 @@ OTA1 first-stage common mode slower than a clock
   divider shortened to l = 1 um (above) took the worst differential change at ss_cold from 0.365 to 0.306 mV and at
   ff_hot from 0.245 to 0.164 mV, but alone it raised the worst common-mode change at ss_cold to 2.28 mV. This item
   stays open.
+
+Comparator decisions set by the time step
+  In the clean-clone sign-off run the comparator's decision disagreed with the sign of y2 in 23 to 37 of the 128
+  counted clocks at ff_hot, with y2 as large as 31.7 mV, in up to 25 at tt (all under 0.84 mV) and in none at
+  ss_cold, counted from the raw records with dout read at the fall of clk and y2p - y2n read 2 ns
+  after the rise. Through the latch's regeneration the step control took steps of 0.2 to 0.3 ns, which at ff_hot is longer
+  than the regeneration itself. The comparator alone, run from reset with 10 ps steps, has an offset of about
+  0.1 uV, so these decisions were not the circuit's. The density rows were still met because the loop corrects
+  its own errors.
+
+  We tried step control on the comparator and clock generator alone with ideal inputs and the macro's options:
+
+  - With 20 ps steps every input from 20 uV up resolved correctly at ff_hot, tt and ss_cold. Without them 20 mV
+    went the wrong way at ff_hot.
+  - The lclk edge itself moved with the step (7.2 to 9.8 ns after clk at ss_cold, 9.87 ns with 20 ps steps), so
+    a breakpoint window placed at the fine-step edge can miss it unless it starts about 1 ns early.
+
+  modulator_dc now adds a bench-only PWL source whose corners lie every 0.2 ns from 1 ns before to 2 ns after
+  the rise of lclk, repeated every clock, and ngspice cuts its step at each corner. lclk's delay is measured at
+  the same corner in a 530 ns run of the clock generator and comparator at 20 ps steps (5.33 ns at ff_hot,
+  6.80 ns at tt, 9.88 ns at ss_cold), which took 22.6 CPU-s at ss_cold. The bench prints wrong_decisions, the number
+  of counted clocks whose decision disagrees with y2 by more than 0.1 mV, and the largest such y2 in magnitude.
+
+  Runs at vin_fs = 0, all on the same shared machine (CPU of the macro transient alone):
+
+  ========  =======================  ===============  =========  ===========  ===========  =======
+  Corner    Breakpoints              wrong_decisions  Density    Model error  Time points  CPU-s
+  ========  =======================  ===============  =========  ===========  ===========  =======
+  ff_hot    none                     31 (31.7 mV)     -0.00288   0.2885 %     23358        874
+  ff_hot    0.4 ns, -1 to +2 ns      4 (0.24 mV)      0.00000    0 %          28964        934
+  ff_hot    0.2 ns, -1 to +2 ns      0                0.00000                 33883        973
+  ff_hot    0.1 ns, -1 to +2 ns      0                0.00000                 43546        1189
+  ff_hot    0.1 ns, -0.5 to +1.5 ns  0                0.00000                 37247        1010
+  tt        0.4 ns, -1 to +2 ns      0                0.00000    0 %          29315        898
+  ss_cold   0.4 ns, -1 to +2 ns      0                0.00000    0 %          28341        947
+  ========  =======================  ===============  =========  ===========  ===========  =======
+
+  The 0.2 and 0.1 ns rows at ff_hot are the same deck run by hand, so they have no model figure, and their CPU
+  is ngspice's own analysis time. Before the change the sign-off run gave 22 disagreements at tt and none at
+  ss_cold at vin_fs = 0 with the 0.1 mV margin. The 0.2 ns window was run at ff_hot only, and tt and ss_cold
+  were run with 0.4 ns.

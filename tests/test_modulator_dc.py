@@ -137,3 +137,96 @@ def test_transient_counts_are_read_from_rusage():
     text = "Transient iterations = 24635\nAccepted timepoints = 4217\nRejected timepoints = 1130\n"
     assert modulator_dc.transient_counts(text) == "* ngspice transient: 4217 time points, 1130 rejected steps, 24635 iterations"
     assert modulator_dc.transient_counts("nothing") is None
+
+
+def decision_record(y2, bits, clocks=CLOCKS, step=0.5e-9):
+    """y2 for clock n set 20 ns into the phase 2 before its rise and held, and dout taking bit n 10 ns after that
+    rise, so a read at the wrong edge of clk sees the neighbouring clock."""
+    time = np.arange(0, clocks * PERIOD + 5e-9, step)
+    since_y2 = np.floor((time + PERIOD / 2 - 20e-9) / PERIOD).astype(int)
+    since_bit = np.floor((time - 10e-9) / PERIOD).astype(int)
+    difference = np.array([y2(n) for n in range(clocks + 1)])[np.clip(since_y2, 0, clocks)]
+    levels = np.array([bits(n) for n in range(clocks + 1)])[np.clip(since_bit, 0, clocks)]
+    return {"time": time, "clk": clock(time), "dout": 1.2 * levels,
+            "xdut.y2p": 0.6 + difference / 2, "xdut.y2n": 0.6 - difference / 2}
+
+
+def alternating(n):
+    return 5e-3 if n % 2 else -5e-3
+
+
+def decisions(vectors):
+    return modulator_dc.recorded_decisions(vectors, 1.2, START, STOP)
+
+
+def test_decisions_that_follow_y2_count_none():
+    assert decisions(decision_record(alternating, lambda n: int(alternating(n) > 0))) == (0, 0.0, None, 32)
+
+
+@pytest.mark.parametrize("large, small", [(12, 30), (33, 9)])
+def test_wrong_decisions_counted_with_the_largest_in_either_order(large, small):
+    y2 = {large: -20e-3, small: 8e-3, 20: 0.15e-3, 21: -0.05e-3, 3: 30e-3}
+    wrong = {large: 1, small: 0, 20: 0, 21: 1, 3: 0}
+    vectors = decision_record(lambda n: y2.get(n, alternating(n)),
+                              lambda n: wrong.get(n, int(alternating(n) > 0)))
+    count, largest, worst, counted = decisions(vectors)
+    assert (count, worst, counted) == (3, large, 32)
+    assert largest == pytest.approx(20e-3, rel=1e-6)
+
+
+def test_decision_read_at_the_fall_after_its_own_rise():
+    vectors = decision_record(alternating, lambda n: int(alternating(n - 1) > 0))
+    assert decisions(vectors)[0] == 32
+
+
+def test_decisions_against_a_flipped_y2_all_disagree():
+    vectors = decision_record(alternating, lambda n: int(alternating(n) > 0))
+    vectors["xdut.y2p"], vectors["xdut.y2n"] = vectors["xdut.y2n"], vectors["xdut.y2p"]
+    assert decisions(vectors)[:2] == (32, pytest.approx(5e-3, rel=1e-6))
+
+
+def test_garbled_decision_record_fails(tmp_path):
+    vectors = decision_record(alternating, lambda n: int(alternating(n) > 0))
+    with pytest.raises(modulator_dc.MeasureError, match="not finite"):
+        decisions(dict(vectors, dout=np.where(vectors["time"] > 20 * PERIOD, np.nan, 0.0)))
+    with pytest.raises(modulator_dc.MeasureError, match="unequal length"):
+        decisions(dict(vectors, **{"xdut.y2p": vectors["xdut.y2p"][:-1]}))
+    with pytest.raises(modulator_dc.MeasureError, match="no rise of clk"):
+        decisions(dict(vectors, clk=np.zeros(vectors["time"].size)))
+    cut = vectors["time"] < 30 * PERIOD
+    with pytest.raises(modulator_dc.MeasureError, match="rises of clk .* 32 expected"):
+        decisions({name: values[cut] for name, values in vectors.items()})
+    del vectors["xdut.y2p"]
+    write_raw(tmp_path / "run.raw", vectors)
+    with pytest.raises(rawfile.RawError, match="no vector xdut.y2p"):
+        decisions(rawfile.read(tmp_path / "run.raw"))
+
+
+def latch_record(delay, skip=()):
+    time = np.arange(0, 4 * PERIOD, 0.02e-9)
+    latch = np.zeros(time.size)
+    for n in range(4):
+        if n not in skip:
+            rise = n * PERIOD + 0.5e-9 + delay
+            latch += np.clip((time - rise) / 0.2e-9 + 0.5, 0, 1) * (time < n * PERIOD + PERIOD / 2)
+    return time, clock(time), 1.2 * latch
+
+
+@pytest.mark.parametrize("delay", [5.33e-9, 9.87e-9])
+def test_latch_delay_from_clk_rise(delay):
+    assert modulator_dc.latch_delay(*latch_record(delay), 0.6) == pytest.approx(delay, abs=2e-12)
+
+
+def test_missing_lclk_rise_fails():
+    with pytest.raises(modulator_dc.MeasureError, match="lclk rose after 2 of 3"):
+        modulator_dc.latch_delay(*latch_record(5e-9, skip=(2,)), 0.6)
+
+
+def test_breakpoints_cover_the_latch_window():
+    line = modulator_dc.breakpoint_source(6e-9)
+    corners = [float(word.rstrip("n")) for word in line.split("pwl(")[1].split(")")[0].split()[::2]]
+    assert corners[1] == pytest.approx(5.0) and corners[-2] == pytest.approx(8.0)
+    assert np.diff(corners[1:-1]) == pytest.approx(0.2)
+    assert corners[-1] == pytest.approx(500) and line.endswith("r=0")
+    with pytest.raises(modulator_dc.MeasureError, match="outside the first half"):
+        modulator_dc.breakpoint_source(0.5e-9)

@@ -30,6 +30,15 @@ OVERRUN = 5e-9
 # again, but against a run at reltol 1e-4 they moved the power by up to 1 % and raised the y1 settling figures
 # tenfold, so they are left out.
 OPTIONS = "method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=14"
+# With these options the StrongARM latch regenerated across one or two long steps at ff_hot and resolved inputs of
+# up to 31 mV the wrong way. A bench-only PWL source puts breakpoints across the window in which lclk rises and the
+# latch regenerates, because ngspice cuts its step at each breakpoint. The window is placed from the lclk delay of
+# a short clock generator run at the same corner. Breakpoints 0.4 ns apart still left 0.24 mV decisions wrong.
+MARK_SPACING = 0.2e-9
+WINDOW_BEFORE = 1e-9
+WINDOW_AFTER = 2e-9
+DECISION_READ = 2e-9              # y2 is read this long after each rise of clk
+DECISION_MARGIN = 1e-4            # a disagreement counts above this |y2|
 
 DECK = """* whole macro at a DC input
 .include {header}
@@ -44,6 +53,7 @@ vtest test 0 {{vdd*test_level}}
 * levels, which .ic forces only in the initial operating point. Both integrators start at zero state too,
 * because with the inputs forced alone any OTA offset or trim code drove y1 to a rail in that operating point,
 * and working the charge off biased the count by more than a trim step.
+{marks}
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3 v(xdut.cmc1)=0.5 v(xdut.cmc2)=0.54
 + v(xdut.y1p)=0.6 v(xdut.y1n)=0.6 v(xdut.y2p)=0.6 v(xdut.y2n)=0.6
 .options {options}
@@ -59,8 +69,92 @@ quit
 """
 
 
+LATCH_DECK = """* clock generator and comparator, lclk delay
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
+rclk clk_source clk 100
+vtest test 0 0
+vinp inp 0 0.605
+vinn inn 0 0.595
+xclock clk test d db p1 p1d p2 p2d p1di p1ds p2dp p2dn lclk vdd 0 clockgen
+xcomp inp inn lclk d db dout vdd 0 comparator
+cdout dout 0 20f
+.options {options}
+.control
+set num_threads=1
+save v(clk) v(lclk)
+tran 20p {stop} 0 20p
+write latch.raw
+quit
+.endc
+.end
+"""
+# The run ends just after lclk rises in the second clock, because the first one starts from the operating point.
+LATCH_STOP = PERIOD + 30e-9
+
+
 class MeasureError(Exception):
     pass
+
+
+def latch_delay(time, clock, latch_clock, threshold):
+    """Median delay from each rise of clk to the next rise of lclk, leaving out the first clock."""
+    time, (clock, latch_clock) = signals(time, clock, latch_clock)
+    try:
+        rises = density.crossings(time, clock, threshold, rising=True)
+        latch_rises = density.crossings(time, latch_clock, threshold, rising=True)
+    except density.DensityError as error:
+        raise MeasureError(str(error)) from None
+    delays = []
+    for rise in rises[1:]:
+        later = latch_rises[(latch_rises > rise) & (latch_rises < rise + PERIOD / 2)]
+        if later.size:
+            delays.append(later[0] - rise)
+    if len(delays) < 1 or len(delays) < rises.size - 1:
+        raise MeasureError(f"lclk rose after {len(delays)} of {max(rises.size - 1, 0)} rises of clk")
+    return float(np.median(delays))
+
+
+def breakpoint_source(edge):
+    """A bench-only PWL source whose corners repeat every period from WINDOW_BEFORE ahead of edge to WINDOW_AFTER
+    past it or up to one spacing later, edge being the time of lclk's rise within the period."""
+    first, last = edge - WINDOW_BEFORE, edge + WINDOW_AFTER
+    if first <= 0 or last >= PERIOD / 2:
+        raise MeasureError(f"lclk rises {edge * 1e9:.3f} ns into the period, outside the first half")
+    marks = first + MARK_SPACING * np.arange(int(np.ceil((last - first) / MARK_SPACING - 1e-6)) + 1)
+    corners = " ".join(f"{mark * 1e9:.4f}n {index % 2}" for index, mark in enumerate(marks))
+    return f"vmarks marks 0 pwl(0 0 {corners} {PERIOD * 1e9:g}n 0) r=0"
+
+
+def wrong_decisions(time, clock, dout, y2p, y2n, threshold, start=density.SETTLE * PERIOD, stop=CLOCKS * PERIOD,
+                    margin=DECISION_MARGIN):
+    """(disagreements, largest |y2| among them, its clock, clocks counted) of the comparator's decisions against the
+    sign of y2 read DECISION_READ after each rise of clk in start..stop. A decision is dout at the next fall of
+    clk, where the density reads it."""
+    time, (clock, dout, y2p, y2n) = signals(time, clock, dout, y2p, y2n)
+    try:
+        rises = density.crossings(time, clock, threshold, rising=True)
+        falls = density.crossings(time, clock, threshold)
+    except density.DensityError as error:
+        raise MeasureError(str(error)) from None
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise MeasureError("no rise of clk in the counted clocks")
+    expected = round((stop - start) / PERIOD)
+    if rises.size != expected:
+        raise MeasureError(f"{rises.size} rises of clk in the counted clocks, {expected} expected")
+    following = np.searchsorted(falls, rises)
+    if following[-1] >= falls.size or np.any(falls[following] - rises > PERIOD / 2 + PERIOD / 4):
+        raise MeasureError("a counted rise of clk has no fall after it in the record")
+    y2 = np.interp(rises + DECISION_READ, time, y2p - y2n)
+    decided = np.interp(falls[following], time, dout) > threshold
+    wrong = (decided != (y2 > 0)) & (np.abs(y2) > margin)
+    if not np.any(wrong):
+        return 0, 0.0, None, int(rises.size)
+    index = np.nonzero(wrong)[0][np.argmax(np.abs(y2[wrong]))]
+    return int(np.count_nonzero(wrong)), float(abs(y2[index])), int(rises[index] // PERIOD), int(rises.size)
 
 
 def phase_ends(time, clock, threshold, start, stop):
@@ -163,6 +257,11 @@ def transient_counts(output):
     return f"* ngspice transient: {accepted} time points, {rejected} rejected steps, {iterations} iterations"
 
 
+def recorded_decisions(vectors, vdd, start=density.SETTLE * PERIOD, stop=CLOCKS * PERIOD):
+    return wrong_decisions(*(rawfile.need(vectors, name) for name in ("time", "clk", "dout", "xdut.y2p", "xdut.y2n")), vdd / 2,
+                           start, stop)
+
+
 def average(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -181,12 +280,26 @@ def main():
         clocks = max(CLOCKS, int(float(os.environ.get("SIGNOFF_RECORD_CLOCKS", CLOCKS))))
         saves = " ".join([f"v({name})" for name in TRACES] + [f"v({pin})" for pin in POWER_PINS.values()]
                          + [f"i({probe})" for probe in POWER_PINS])
+        header, netlist = spicerun.environment("SIGNOFF_HEADER"), spicerun.environment("SIGNOFF_NETLIST")
+
+        # LCLK DELAY
+        deck = folder / "latch.sp"
+        deck.write_text(LATCH_DECK.format(header=header, netlist=netlist, options=OPTIONS, stop=f"{LATCH_STOP:.6g}"))
+        _, latch_cpu = spicerun.run(deck, folder / "latch.log")
+        latch = rawfile.read(folder / "latch.raw")
+        latch_time, latch_clock = rawfile.need(latch, "time"), rawfile.need(latch, "clk")
+        delay = latch_delay(latch_time, latch_clock, rawfile.need(latch, "lclk"), vdd / 2)
+        edge = float(np.median(density.crossings(latch_time, latch_clock, vdd / 2, rising=True) % PERIOD)) + delay
+        marks = breakpoint_source(edge)
+
+        # WHOLE MACRO
         deck = folder / "modulator.sp"
-        deck.write_text(DECK.format(header=spicerun.environment("SIGNOFF_HEADER"), netlist=spicerun.environment("SIGNOFF_NETLIST"),
-                                    root=spicerun.ROOT, vin_fs=vin_fs, saves=saves, options=OPTIONS, **mode, stop=f"{clocks * PERIOD + OVERRUN:.6g}"))
+        deck.write_text(DECK.format(header=header, netlist=netlist, root=spicerun.ROOT, vin_fs=vin_fs, saves=saves, options=OPTIONS,
+                                    marks=marks, **mode, stop=f"{clocks * PERIOD + OVERRUN:.6g}"))
         output, cpu = spicerun.run(deck, folder / "modulator.log")
         vectors = rawfile.read(folder / "modulator.raw")
         time = rawfile.need(vectors, "time")
+        decisions = recorded_decisions(vectors, vdd)
         bits = density.sample_bits(time, rawfile.need(vectors, "clk"), rawfile.need(vectors, "dout"), vdd / 2)
         weighted = density.weighted_density(bits)
         start = density.SETTLE * PERIOD
@@ -211,6 +324,11 @@ def main():
           f"magnitude {mode['trim_magnitude']}: {bits.size} clocks, {int(bits.sum())} ones, ngspice CPU {cpu:.1f} s")
     if counts := transient_counts(output):
         print(counts)
+    print(f"* lclk rises {delay * 1e9:.3f} ns after clk ({latch_cpu:.1f} CPU-s, 20 ps steps); breakpoints every "
+          f"{MARK_SPACING * 1e9:g} ns from {(edge - WINDOW_BEFORE) * 1e9:.2f} to {(edge + WINDOW_AFTER) * 1e9:.2f} ns into each period")
+    wrong, largest, worst_clock, counted = decisions
+    print(f"* decisions against the sign of y2 {DECISION_READ * 1e9:g} ns after each rise of clk, margin {DECISION_MARGIN * 1e3:g} mV: "
+          f"{wrong} of {counted} counted clocks disagree" + (f", largest |y2| {largest * 1e3:.3f} mV (clock {worst_clock})" if wrong else ""))
     print("* integrator swing from 0.6 V after settling: " + ", ".join(f"{name} {value * 1e3:.1f} mV" for name, value in peaks.items()))
     print(f"* integrator levels at the phase ends of clocks {density.SETTLE} to {CLOCKS} (switch window 0.25 to 0.75 V):")
     for name, found in levels.items():
@@ -231,6 +349,7 @@ def main():
     print(f"y1_cm_settle_mv = {max(settling[('common mode', 1)][0], settling[('common mode', 2)][0]) * 1e3:.4f}")
     print(f"y1_diff_settle_mv = {max(settling[('differential', 1)][0], settling[('differential', 2)][0]) * 1e3:.4f}")
     print(f"balanced_density = {balanced:.5f}")
+    print(f"wrong_decisions = {wrong}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
