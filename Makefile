@@ -47,7 +47,7 @@ crossings:
 # Each plot names its run, so name the sign-off run when it is not the last one in build/.
 PLOT_RUN ?= build/signoff/boostmod
 PLOT_RUN_NAME ?= last make test, ota1 extracted
-SWING_RUN_NAME ?= make swing record, f6262f2
+SWING_RUN_NAME ?= make swing record, 897663e
 plots:
 	$(PYTHON) tools/plots.py --signoff $(PLOT_RUN) --signoff-name "$(PLOT_RUN_NAME)" --swing-name "$(SWING_RUN_NAME)"
 

@@ -86,7 +86,7 @@ capacitor corner works against the boosted level. Mismatch rows draw 20 samples 
 ff_hot.
 
 Unless a row says otherwise, the figures come from the sign-off run of ``make test`` on a clean clone of commit
-deefc28, which ended OPEN for boostmod and PASS for ota1. The source column says whether a figure comes from the
+3123d1c, which ended SIGNOFF PASS for boostmod and for ota1. The source column says whether a figure comes from the
 model, the schematic or the extracted layout. "Schematic, ota1 extracted" is the whole macro with the drawn ota1.
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
@@ -103,69 +103,69 @@ Noise figures are estimates from .noise, because ngspice has no periodic noise a
    * - Density error at -0.5, 0 and +0.5 FS
      - at most 1 % FS
      - 0.240 % FS
-     - tt, -0.5 FS
+     - tt, +0.5 FS
      - schematic, ota1 extracted
-     - modulator_dc, deefc28
+     - modulator_dc, 3123d1c
    * - Density error at -0.5, 0 and +0.5 FS, three corners
      - at most 2 % FS
-     - 0.337 % FS
-     - ff_hot, -0.5 FS
+     - 0.240 % FS
+     - tt, +0.5 FS
      - schematic, ota1 extracted
-     - modulator_dc, deefc28
+     - modulator_dc, 3123d1c
    * - Density error at -0.9 and +0.9 FS
      - none
-     - 0.385 % FS
+     - 0.433 % FS
      - tt, -0.9 FS
      - schematic, ota1 extracted
-     - ``make swing``, f6262f2
+     - ``make swing``, 897663e
    * - Integrator levels at the phase ends, -0.9 and +0.9 FS
      - 0.25 to 0.75 V
-     - 0.4725 to 0.7146 V
+     - 0.4971 to 0.7139 V
      - tt
      - schematic, ota1 extracted
-     - ``make swing``, f6262f2
+     - ``make swing``, 897663e
    * - Total power
      - at most 380 uW
-     - 159.31 uW
+     - 159.26 uW
      - tt, 0 FS
      - schematic, ota1 extracted
-     - modulator_dc, deefc28
+     - modulator_dc, 3123d1c
    * - Lowest boosted gate high
      - at least 1.60 V
      - 1.6242 V
      - ss_cold_caplow
      - schematic, ota1 extracted
-     - boost, deefc28
+     - boost, 3123d1c
    * - Highest boosted gate level
      - at most 1.90 V
      - 1.8739 V
      - ff_hot_caphigh
      - schematic, ota1 extracted
-     - boost, deefc28
+     - boost, 3123d1c
    * - Largest voltage on a 1.8 V device
      - at most 1.95 V
      - 1.8776 V
      - ff_hot_caphigh
      - schematic, ota1 extracted
-     - boost, deefc28
+     - boost, 3123d1c
    * - Input offset before trim
      - at most 7.5 mV
      - 1.8727 mV
      - ff_hot, sample 9 of 20
      - schematic, ota1 extracted
-     - ota1_offset, deefc28
+     - ota1_offset, 3123d1c
    * - Residual offset, code chosen at the corner
      - at most 0.5 mV
      - 0.4424 mV
      - ff_hot, sample 18 of 20
      - schematic, ota1 extracted
-     - ota1_offset, deefc28
+     - ota1_offset, 3123d1c
    * - Trim range, smaller side
      - at least 7.5 mV
      - 7.8259 mV
      - ss_cold, sample 13 of 20
      - schematic, ota1 extracted
-     - ota1_offset, deefc28
+     - ota1_offset, 3123d1c
    * - Residual offset at 0 C and 70 C, code fused at 27 C
      - none
      - 0.383 mV at 0 C, 0.285 mV at 70 C
@@ -177,87 +177,99 @@ Noise figures are estimates from .noise, because ngspice has no periodic noise a
      - 3.52 uV rms
      - ff_hot
      - schematic, ota1 extracted
-     - ota1_noise, deefc28
+     - ota1_noise, 3123d1c
    * - ota1 input noise, 10 Hz to 7.8 kHz, alone
      - at most 10 uV rms
      - 4.74 uV rms
      - ff_hot
      - extracted
-     - ota1_alone, deefc28
+     - ota1_alone, 3123d1c
    * - Integrator 1 phase margin
      - at least 55 deg
      - 66.2 deg
      - tt
      - schematic, ota1 extracted
-     - int1_loop, deefc28
+     - int1_loop, 3123d1c
    * - Integrator 1 common-mode phase margin
      - at least 55 deg
      - 74.97 deg
      - ff_hot
      - schematic, ota1 extracted
-     - int1_loop, deefc28
+     - int1_loop, 3123d1c
    * - Integrator 2 phase margin
      - at least 55 deg
      - 80.51 deg
      - ff_hot
      - schematic, ota1 extracted
-     - int2_loop, deefc28
+     - int2_loop, 3123d1c
    * - Integrator 2 common-mode phase margin
      - at least 55 deg
      - 99.15 deg
      - ff_hot
      - schematic, ota1 extracted
-     - int2_loop, deefc28
+     - int2_loop, 3123d1c
    * - Output common-mode error 40 clocks after a start from either rail
      - at most 30 mV
      - 6.72 mV
      - ff_hot, from vdd
      - schematic, ota1 extracted
-     - cmfb_start, deefc28
+     - cmfb_start, 3123d1c
    * - Input common-mode error 40 clocks after a start from either rail
      - at most 30 mV
      - 9.60 mV
      - ss_cold, from vdd
      - schematic, ota1 extracted
-     - cmfb_start, deefc28
+     - cmfb_start, 3123d1c
    * - SNDR, 1 kHz at -6 dBFS
      - at least 80 dB
      - 82.63 dB
      - tt
-     - model
-     - ``make model-sweep``
+     - model, parameters from ota1 extracted
+     - model_sndr, 3123d1c
    * - SNDR, stretch figure
      - at least 84 dB
      - 82.63 dB, missed
      - tt
      - model
-     - ``make model-sweep``
+     - model_sndr, 3123d1c
    * - Model against transistors, weighted DC density
      - at most 0.5 % FS
-     - not yet measured
-     -
-     - model
-     -
-   * - Trim engine bench, reset test, routing and slack
-     - none failing, slack at least 0 ns
-     - not yet measured
-     -
-     -
-     -
+     - 0.289 % FS
+     - tt, +0.5 FS
+     - model against ota1 extracted
+     - modulator_dc, 3123d1c
+   * - Trim engine bench, 16 offsets from -12 to +12 mV
+     - no failing case
+     - 0 failing
+     - tt
+     - RTL and model
+     - trim_logic, 3123d1c
+   * - Trim engine outputs unknown after reset
+     - none
+     - 0
+     - tt
+     - RTL in Icarus
+     - trim_logic, 3123d1c
+   * - Trim engine routing violations, setup and hold slack (5 % derate)
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 212.63 ns, 0.25 ns
+     - slow and fast Liberty
+     - OpenROAD flow, sky130hd
+     - trim_flow, 3123d1c
 
-The SNDR figures come from model_sndr runs made outside CI by ``make model-sweep``, with the parameters that each
-run measured in its own block runs at the corner. The noise of the clocked circuit in those block runs is an
+The SNDR figures come from model_sndr in the sign-off run, with the parameters that each run measured in its own
+block runs at the corner (``make model-sweep`` repeats them outside CI and gives the same figures). The noise of the clocked circuit in those block runs is an
 estimate from .noise. The model's SNDR is 82.63 dB at tt, 83.37 dB at ss_cold and 82.64 dB at ff_hot, which meets
 the 80 dB row at every corner and misses the 84 dB stretch figure, as the noise budget predicted with 2 pF sampling
 capacitors.
 
-The density is the triangular-weighted count over 128 clocks after 32 clocks of settling. The +/-0.9 FS points come
-from an earlier commit of the circuit (its power was 142.67 uW against 159.31 uW at deefc28), so they show the
-stable range rather than the present error.
+The density is the triangular-weighted count over 128 clocks after 32 clocks of settling. The +/-0.9 FS points
+come from ``make swing`` on the present circuit, where the model, run at the same inputs with the tt block
+parameters, differs from the transistors by 0.385 and 0.048 % FS.
 
-``make crossings`` ran boost, cmfb_start and both loop benches at ss_cold, at the two passive crossings and at
-ff_hot with vdd = 1.14 V on the circuit of deefc28, and every row that they print was met there. Its whole-macro part
-at +0.5 FS has not been run to the end.
+``make crossings`` ran boost, cmfb_start, both loop benches and the whole macro at +0.5 FS at ss_cold, at the two
+passive crossings and at ff_hot with vdd = 1.14 V on the present circuit, and every row that they print was met
+there. The whole macro's density error at +0.5 FS was 0.24 % FS at worst (ss_cold_caplow).
 
 The plots below name their runs. The boosted gate is shown at ss_cold and ff_hot, with the two boost limits dashed.
 
@@ -353,7 +365,7 @@ This is seven counts, about 115 ms at 2 MHz. trim[4] = 1 lowers the count of one
 the step were subtracted from (inp - inn). In test mode at tt, code +15 with trim[4] = 0 gave a weighted density of
 +0.0216 against +0.0212 from the 10.58 mV range that ota1_offset measures at tt (``make trim-direction``).
 ota1_offset runs the same search at the operating point, and it makes every trim figure in this datasheet. The
-engine itself and its bench, reset test and timing are not yet measured.
+engine's own bench, reset test and flow are in the performance table above.
 
 Offset before and after trim
 ----------------------------
@@ -376,7 +388,7 @@ residual at 0 C and 70 C than the code that the search would choose there.
      - 1.868 mV
      - 0.297 mV
      - 0.536 to 0.568 mV
-     - ota1_offset, deefc28
+     - ota1_offset, 3123d1c
    * - tt
      - 1.867 mV
      - 0.342 mV
@@ -386,7 +398,7 @@ residual at 0 C and 70 C than the code that the search would choose there.
      - 1.873 mV
      - 0.442 mV
      - 0.852 to 0.887 mV
-     - ota1_offset, deefc28
+     - ota1_offset, 3123d1c
 
 The step is the offset change from code -15 to +15, divided by 30. At each of the three corners the 20 samples have
 a standard deviation of 0.77 mV before trim, against the 1.2 mV that the design allows. The samples use the same

@@ -63,7 +63,7 @@ and D1 to D8 from a review of the first transistor-level runs.
      - medium
      - Both terms budgeted and a resonator added for 4 dB more SQNR.
      - ``model_sndr`` at tt, ss_cold and ff_hot, with the folded term drawn from ota1's white density over its
-       closed-loop noise bandwidth at that corner (82.6, 83.5 and 82.6 dB in working runs of commit fd79f21).
+       closed-loop noise bandwidth at that corner (82.63, 83.37 and 82.64 dB in the sign-off run of 3123d1c).
        tests/test_model.py checks each noise path of the model against its expected in-band power within 20 %.
    * - R8
      - The trim step grows with absolute temperature, so a code fused at 27 C leaves more residual at 0 C and 70 C.

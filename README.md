@@ -29,15 +29,17 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
 ## Results
 
 The first OTA (ota1 with its SC CMFB and trim DAC) is drawn in Magic and every macro bench simulates its extracted
-netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. No figure
-comes from the model yet. Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of commit
-deefc28 (2026-12-23, the sign-off run of `make test`), which ended OPEN for boostmod and PASS for ota1.
+netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Unless a
+row says otherwise, the figures come from `.ci/run` on a clean clone of commit 3123d1c (2026-12-24, the sign-off
+run of `make test`), which ended SIGNOFF PASS for boostmod and for ota1. Every row of the specification is met
+there except the stretch SNDR figure, which gates nothing.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| density_error_tt | at most 1 % FS | 0.2404 % FS (3 values from 0 to 0.2404) | tt vin_fs=-0.5 | ota1 extracted | modulator_dc |
-| density_error | at most 2 % FS | 0.3365 % FS (9 values from 0 to 0.3365) | ff_hot vin_fs=-0.5 | ota1 extracted | modulator_dc |
-| power | at most 380 uW | 159.31 uW (3 values from 159.16 to 159.31) | tt vin_fs=0.0 | ota1 extracted | modulator_dc |
+| density_error_tt | at most 1 % FS | 0.2404 % FS (3 values from 0 to 0.2404) | tt vin_fs=0.5 | ota1 extracted | modulator_dc |
+| density_error | at most 2 % FS | 0.2404 % FS (9 values from 0 to 0.2404) | tt vin_fs=0.5 | ota1 extracted | modulator_dc |
+| power | at most 380 uW | 159.26 uW (3 values from 159.13 to 159.26) | tt vin_fs=0.0 | ota1 extracted | modulator_dc |
+| model_agreement | at most 0.5 % FS | 0.2885 % FS (9 values from 0 to 0.2885) | tt vin_fs=0.5 | model against ota1 extracted | modulator_dc |
 | vboost_min | at least 1.6 V | 1.6242 V (5 values from 1.6242 to 1.8434) | ss_cold_caplow | ota1 extracted | boost |
 | vboost_max | at most 1.9 V | 1.8739 V (5 values from 1.6902 to 1.8739) | ff_hot_caphigh | ota1 extracted | boost |
 | device_stress | at most 1.95 V | 1.8776 V (5 values from 1.6902 to 1.8776) | ff_hot_caphigh | ota1 extracted | boost |
@@ -46,13 +48,24 @@ deefc28 (2026-12-23, the sign-off run of `make test`), which ended OPEN for boos
 | trim_range | at least 7.5 mV | 7.8259 mV, 40 of 40 samples measured (up to 13.188) | ss_cold sample 13 | ota1 extracted | ota1_offset |
 | ota1_noise | at most 10 uV rms | 3.52 uV rms (3 values from 3.013 to 3.52) | ff_hot | ota1 extracted | ota1_noise |
 | int1_phase_margin | at least 55 deg | 66.2 deg (3 values from 66.2 to 71.87) | tt | ota1 extracted | int1_loop |
-| int1_cm_phase_margin | at least 55 deg | 74.97 deg (3 values from 74.97 to 101.85) | ff_hot | ota1 extracted | int1_loop |
+| int1_cm_phase_margin | at least 55 deg | 74.97 deg (3 values from 74.97 to 101.86) | ff_hot | ota1 extracted | int1_loop |
 | int2_phase_margin | at least 55 deg | 80.51 deg (3 values from 80.51 to 86.23) | ff_hot | ota1 extracted | int2_loop |
 | int2_cm_phase_margin | at least 55 deg | 99.15 deg (3 values from 99.15 to 103.51) | ff_hot | ota1 extracted | int2_loop |
 | cmfb_startup | at most 30 mV | 6.724 mV (6 values from 2.0049 to 6.724) | ff_hot rail=1 | ota1 extracted | cmfb_start |
-| input_cm_startup | at most 30 mV | 9.599271 mV (6 values from 2.0891 to 9.5993) | ss_cold rail=1 | ota1 extracted | cmfb_start |
+| input_cm_startup | at most 30 mV | 9.5993 mV (6 values from 2.0891 to 9.5993) | ss_cold rail=1 | ota1 extracted | cmfb_start |
+| sndr | at least 80 dB | 82.63 dB (82.63 tt, 83.37 ss_cold, 82.64 ff_hot) | tt | model, parameters from ota1 extracted | model_sndr |
+| sndr_stretch (stretch) | at least 84 dB | 82.63 dB, missed | tt | model | model_sndr |
+| trim_bench | 0 failures | 0 of 16 cases | tt | RTL and model | trim_logic |
+| trim_reset | 0 unknown outputs | 0 | tt | RTL in Icarus | trim_logic |
+| trim_route | 0 violations | 0 | | OpenROAD flow, sky130hd | trim_flow |
+| trim_setup | at least 0 ns | 212.63 ns | slow Liberty | OpenROAD flow, sky130hd | trim_flow |
+| trim_hold | at least 0 ns | 0.25 ns | fast Liberty | OpenROAD flow, sky130hd | trim_flow |
 | ota1_noise_extracted (ota1.toml) | at most 10 uV rms | 4.7413 uV rms (3 values from 4.3041) | ff_hot | extracted | ota1_alone |
-| model_agreement, sndr | | not built yet | | | |
+
+The planted faults were all caught in the same run: the thin-oxide doubler by device_stress, the Cs1 unit-width
+typo by sndr (67.41 to 68.16 dB), the trim engine's swapped keep decision by trim_bench, and the pair's n-well on
+the tail by ota1's LVS. The 84 dB stretch figure is out of reach with 2 pF sampling capacitors, because kT/C and
+quantization alone take 1.06e-10 V2 of the 1.24e-10 V2 that it allows at typical, by the noise budget of the plan.
 
 The operating-point benches (both loop benches, ota1_noise and ota1_offset) settle the clocked macro in a
 transient of their own and then solve a second deck without the eight boost drivers. There each boosted net is
@@ -64,16 +77,75 @@ The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI r
 KLayout deck and in Magic's full rules, an LVS match, 2.90 pF of extracted wiring, 50,278 um2, and the planted
 layout fault caught by LVS.
 
-The whole `.ci/run` took 2722 s (45.4 minutes) on 8 cores with nothing else running, within the 120-minute
-limit but over the 30-minute aim. The nine modulator_dc runs hold it up. Each ngspice run now uses one thread (they
-used two before, unasked), and eight modulator_dc runs in parallel took about 1,150 s of wall time each, the
-longest 1270 CPU-s. That is more than half of the bench's 30 minutes. An earlier clean-clone run of 87c2ec4, made
-while other simulations shared the machine, pushed four of them past the time-out and ended SIGNOFF FAIL.
+The whole `.ci/run` took 3730 s (62 minutes) on 8 cores with nothing else running, within the 120-minute limit
+but over the 30-minute aim. The nine modulator_dc runs hold it up: with eight in parallel each took 1,360 to 1,594
+CPU-s (the longest at tt, 0 FS), about 12 % of it for the breakpoints that resolve the comparator's decisions (see
+below) and about 60 s for the block runs of the model, so the bench's time-out is 45 minutes. The boostmod
+configuration's rows took 3249 s and its three faults 376 s.
 
-`make crossings` (doc/records/crossings.txt) ran every block's short bench at ss_cold, at the two passive crossings
-and at ff_hot with vdd = 1.14 V on the circuit of commit e34ef3a, which is the circuit of this run. Every row that those benches print was met there: vboost_min 1.6242 V at ss_cold_caplow, vboost_max 1.8739 V and device stress 1.8776 V at ff_hot_caphigh, int1 margins of 60.1 deg (differential, ss_cold_caplow) and 75.3 deg (common mode, ff_hot at 1.14 V) at worst, int2 margins of 81.3 and 99.4 deg, and start-up errors of 5.5 mV (output) and 9.6 mV (input). The whole-macro part at +0.5 FS was stopped before it finished and is still open.
+modulator_dc also counts the comparator decisions that disagree with the sign of y2 by more than 0.1 mV. In the
+earlier sign-off run of deefc28 there were 23 to 37 of 128 at ff_hot, with y2 up to 31.7 mV, because the
+transient's time step was longer than the latch's regeneration there. A bench-only PWL source now puts breakpoints
+every 0.2 ns across the rise of lclk, whose delay a short run of the clock generator measures at the same corner,
+and the run of 3123d1c printed wrong_decisions = 0 at every corner and input. The density error at ff_hot fell from
+0.3365 to 0.1923 % FS with it.
 
-The trim follows the pin definition on the transistors. In test mode at tt on the present circuit, code 15 with trim[4] = 0 gives a weighted density of +0.02163 (charge balance +0.02164) against +0.0212 from the 10.576 mV range that ota1_offset measures at tt (`make trim-direction`, recorded in doc/records). The run with trim[4] = 1 did not finish in its 30 minutes on a shared machine. The earlier record, on the schematic ota1, gave -0.0216 for that side.
+`make crossings` (doc/records/crossings.txt) ran every block's short bench and the whole macro at +0.5 FS at
+ss_cold, at the two passive crossings and at ff_hot with vdd = 1.14 V on the present circuit. Every row that those
+benches print was met there, and the whole macro's density error at +0.5 FS was 0.2404 % FS at worst
+(ss_cold_caplow), in runs made before the comparator's breakpoints were added. `make trim-direction` shows the trim following the pin definition on the transistors: in test
+mode at tt, code 15 gives a weighted density of +0.02163 with trim[4] = 0 and -0.02163 with trim[4] = 1, against
++/-0.0212 from the 10.576 mV range that ota1_offset measures at tt. The datasheet (doc/datasheet.rst) gives the
+trim procedure and the residual at 0 C and 70 C for a code fused at 27 C.
+
+## Model
+
+model/boostmod.sv (module boostmod_model) is a real-number model of the modulator for Icarus Verilog, one clock a
+step. It holds both delaying integrators with the capacitor ratios of the netlist and the resonator, finite gain as
+a leak and a gain error through each feedback factor, linear and slewing settling in each phase, kT/C of every
+sampling capacitor at the corner's temperature, OTA1's white noise folded through its closed loop and its 1/f
+noise, OTA2's white noise, OTA1's offset with the trim, and the comparator's offset. All noise comes from one
+seeded generator written out in the model. Every circuit parameter is a plusarg, and a missing one stops the run.
+
+tools/block_params.py measures those parameters at the corner being judged, in three short ngspice runs through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+| Run | Parameters |
+|---|---|
+| ota1 alone in its phase-2 network, bench bias (.op, .ac, .noise, a 0.2 V step, and an offset servo at codes 0 and +/-15) | a0_1, tau1_s, slew1_vps, cp1_f, white and 1/f density, unity-gain frequency, offset, trim step |
+| ota2 alone in its phase-2 network | a0_2, tau2_s, slew2_vps, cp2_f, white density |
+| the MIM units of the netlist, the clock generator and the comparator | every capacitor from its unit count and the unit's capacitance at the corner, the phase-2 width, the comparator's offset by bisection from reset with 10 ps steps |
+
+model_sndr prints every parameter with its run and the SNDR of a 1 kHz tone at -6 dBFS over 65536 clocks
+(tools/spectrum.py: 4-term Blackman-Harris window, coherent odd bin, 10 Hz to 7.8 kHz). modulator_dc runs the model
+with the same kind of parameters at the transistors' input, mode and clocks, and prints model_error_pct.
+
+## Trim engine
+
+rtl/trim_engine.sv sets the offset trim of ota1 in production at 27 C. It asserts test, so the macro converts its
+own offset, and counts the ones of dout over 32768 clocks for each code. The count at code 0 gives the sign
+(trim[4] = 1 when ones are in the majority, because that side lowers the count). The magnitude bits are tried
+from the MSB, and a bit is kept while the count stays on the same side of 16384. The kept code is counted again
+and compared with the next code up, and the nearer one is kept. That is seven counts, 114.7 ms at 2 MHz.
+tools/ota1_offset.py makes the same search on the transistors at the operating point.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro clock; every register runs on its falling edge, where dout is valid |
+| rst_n | input | asynchronous reset, active low; test, trim and done go to 0 |
+| start | input | starts a search when sampled high while idle |
+| dout | input | the macro's bitstream |
+| test | output | the macro's test pin, high for the whole search |
+| trim[4:0] | output | the code under test, then the code to be fused |
+| done | output | high from the end of the search until the next reset |
+
+trim_logic (tools/trim_logic.py) runs the self-checking testbench tb/trim_bench.sv around the engine and the model
+for 16 named offsets from -12 to +12 mV (tests/cases/trim_logic.toml, with the model parameters of a tt block
+run), and the Icarus reset test tb/trim_reset.sv. A case fails when its residual exceeds half a step plus the count
+noise (113 uV of integrator 1 change over a count and four standard deviations of the averaged noise). trim_flow
+(tools/trim_flow.py) runs the kit's stock OpenROAD flow for sky130hd from flow/trim_engine/ with a 500 ns clock,
+CORNERS = slow fast and a 5 % derate. No sky130_fd_sc_hd Liberty covers 1.14 V, so the slow corner is the kit's
+lowest-voltage view (ss_n40C_1v28).
 
 ## Use
 
@@ -87,7 +159,8 @@ On a fresh machine with the tools of this workplace (ngspice, the SKY130 kit und
 
 `signoff` is the project's sign-off tool and is needed to run the benches and judge them. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
-Python needs numpy and pytest (`pip install numpy pytest`); the datasheet plots also need matplotlib.
+Python needs numpy, pytest and matplotlib (`pip install numpy pytest matplotlib`), and the model and trim benches
+need Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`.
 
 Recorded runs outside CI, whose outputs go to `doc/records/`:
 
@@ -123,7 +196,9 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | cells/ | one SPICE subcircuit a block, and the top level boostmod.spice |
 | layout/ | the Magic script that draws ota1, and its plot |
 | benches/ | plain ngspice decks and the bench harness (source impedances and loads of the plan) |
-| tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search) |
+| model/ | the real-number model of the modulator and its stimulus testbench |
+| rtl/, tb/, flow/ | the trim engine, its Icarus testbenches and its OpenROAD design files |
+| tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search, block parameters, model runs, spectrum, trim benches and flow) |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, recorded runs and plots |
