@@ -2,11 +2,11 @@
 set pair {w 10 l 1.5 fingers 12}       ;# each of the four 120 um devices
 set load {w 4.5 l 1.5 l_lower 7.5 m 8 strip 4}
 set stage2 {w 1.5 l 1.5 m5 18 w6 13.5}
-set mirror {w 10 l 2 tail 10 bias 2 wout 9 out 12}
+set mirror {w 10 l 2 tail 10 bias 2 ref 2 wout 9 out 12}
 set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
 set cmsplit {w 0.42 l 1 cap 10}
-set trim {w 0.42 l 3.75 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
+set trim {w 0.42 l 3.75 bank 19 div_w 4 div_l 4 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
 set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5}
 set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
 
@@ -76,8 +76,8 @@ proc second_stage {} {
 proc mirror {} {
     global mirror
     dict with mirror {}
-    set drains [concat [lrepeat [expr {$tail / 4}] tail] [lrepeat [expr {$bias / 2}] ibp] \
-        [lrepeat [expr {$tail / 2 - $tail / 4}] tail]]
+    set drains [concat [lrepeat [expr {$tail / 4}] tail] [lrepeat [expr {$bias / 2}] ibp] tail \
+        [lrepeat [expr {$ref / 2}] tref] [lrepeat [expr {$tail / 2 - $tail / 4 - 1}] tail]]
     set cols vdd
     foreach drain $drains { lappend cols $drain vdd }
     set dummy [list pfet $w $l {vdd vdd} {vdd}]
@@ -114,14 +114,20 @@ proc first_stage_cm {} {
 }
 
 # TRIM DAC
+# The half-unit bank sits in the switch row, half at each end, which keeps the half-unit row as it was.
 proc trim_dac {} {
     global trim
     dict with trim {}
     set drains {a0 a3 b3 a2 b2 a3 b3 a1 b1 b3 a3 b2 a2 b3 a3 b0}
     set cols [lindex $drains 0]
     foreach drain [lrange $drains 1 end] { lappend cols vdd $drain }
-    row [list [list pfet $w $l $cols [lrepeat [expr {[llength $cols] - 1}] ibp]]] nwell vdd
-    set strips {}
+    set left [expr {($bank + 1) / 2}]
+    set right [expr {$bank - $left}]
+    set bank_left [list pfet $w $l [chain {tb vdd} [expr {$left + 1}]] [lrepeat $left tb]]
+    set bank_right [list pfet $w $l [chain {vdd tb} [expr {$right + 1}]] [lrepeat $right tb]]
+    set units [list pfet $w $l $cols [lrepeat [expr {[llength $cols] - 1}] tb]]
+    row [list $units] nwell vdd
+    set strips [list $bank_left]
     foreach bit {0 1 2 3} {
         lappend strips [list pfet $sw_w $sw_l [list xp a$bit side] [list trim$bit t${bit}b]]
         lappend strips [list pfet $sw_w $sw_l [list xn b$bit side] [list trim$bit t${bit}b]]
@@ -132,8 +138,14 @@ proc trim_dac {} {
         lappend strips [list pfet18 $inv_pw $inv_l [list t${bit}b vdd] [list trim$bit]]
         lappend inverters [list nfet $inv_nw $inv_l [list t${bit}b vss] [list trim$bit]]
     }
+    lappend strips $bank_right
     row $strips nwell vdd
     row $inverters psub vss
+
+    # 4:1 divider, the two output fingers in the middle
+    set dummy [list nfet $div_w $div_l {vss vss} {vss}]
+    set divider [list nfet $div_w $div_l {vss tref vss tref vss tb vss tref vss tref vss} [lrepeat 10 tref]]
+    row [list $dummy $divider $dummy] psub vss
 }
 
 # CMFB REFERENCE
