@@ -51,41 +51,41 @@ xi0p t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xtr tref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 ; two tail fingers, 5 uA
 xtd tref tref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 xto tb tref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 1.25 uA into the bank
-xtb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19 mult=19 ; half-unit bank
+xtb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=19 mult=19 ; half-unit bank
 
 * TRIM HALF UNITS
 * Each bit has two equal groups of half units. A clear bit feeds one group to each load, and a set
 * bit sends both groups to the side node, so the summed load current does not depend on the code.
-xu0a0 a0 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half unit, about 66 nA
-xu0b0 b0 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1a0 a1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1a1 a1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1b0 b1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu1b1 b1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a0 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a1 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a2 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2a3 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b0 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b1 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b2 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu2b3 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a0 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a1 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a2 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a3 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a4 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a5 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a6 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3a7 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b0 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b1 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b2 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b3 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b4 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b5 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b6 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu3b7 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu0a0 a0 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; half unit, about 66 nA
+xu0b0 b0 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu1a0 a1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu1a1 a1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu1b0 b1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu1b1 b1 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2a0 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2a1 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2a2 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2a3 a2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2b0 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2b1 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2b2 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu2b3 b2 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a0 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a1 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a2 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a3 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a4 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a5 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a6 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3a7 a3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b0 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b1 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b2 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b3 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b4 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b5 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b6 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu3b7 b3 tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=7.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TRIM STEERING
 * PMOS switches, because an NMOS switch with its source near 0.55 V has too little gate drive at 1.14 V.

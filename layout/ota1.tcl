@@ -6,7 +6,7 @@ set mirror {w 10 l 2 tail 10 bias 2 ref 2 wout 9 out 12}
 set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
 set cmsplit {w 0.42 l 1 cap 10}
-set trim {w 0.42 l 3.75 bank 19 div_w 4 div_l 4 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
+set trim {w 0.84 l 7.5 bank {6 6 7} div_w 4 div_l 4 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
 set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5}
 set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
 
@@ -114,20 +114,18 @@ proc first_stage_cm {} {
 }
 
 # TRIM DAC
-# The half-unit bank sits in the switch row, half at each end, which keeps the half-unit row as it was.
+# The half units are folded into three rows, each with a part of the bank. A drain at a row end serves one finger.
 proc trim_dac {} {
     global trim
     dict with trim {}
-    set drains {a0 a3 b3 a2 b2 a3 b3 a1 b1 b3 a3 b2 a2 b3 a3 b0}
-    set cols [lindex $drains 0]
-    foreach drain [lrange $drains 1 end] { lappend cols vdd $drain }
-    set left [expr {($bank + 1) / 2}]
-    set right [expr {$bank - $left}]
-    set bank_left [list pfet $w $l [chain {tb vdd} [expr {$left + 1}]] [lrepeat $left tb]]
-    set bank_right [list pfet $w $l [chain {vdd tb} [expr {$right + 1}]] [lrepeat $right tb]]
-    set units [list pfet $w $l $cols [lrepeat [expr {[llength $cols] - 1}] tb]]
-    row [list $units] nwell vdd
-    set strips [list $bank_left]
+    foreach drains {{a0 a3 b3 a2 b2 a3} {a3 b3 a1 b1 b3 a3} {a3 b2 a2 b3 a3 b0}} count $bank {
+        set cols [lindex $drains 0]
+        foreach drain [lrange $drains 1 end] { lappend cols vdd $drain }
+        set units [list pfet $w $l $cols [lrepeat [expr {[llength $cols] - 1}] tb]]
+        set part [list pfet $w $l [chain {tb vdd} [expr {$count + 1}]] [lrepeat $count tb]]
+        row [list $units $part] nwell vdd
+    }
+    set strips {}
     foreach bit {0 1 2 3} {
         lappend strips [list pfet $sw_w $sw_l [list xp a$bit side] [list trim$bit t${bit}b]]
         lappend strips [list pfet $sw_w $sw_l [list xn b$bit side] [list trim$bit t${bit}b]]
@@ -138,7 +136,6 @@ proc trim_dac {} {
         lappend strips [list pfet18 $inv_pw $inv_l [list t${bit}b vdd] [list trim$bit]]
         lappend inverters [list nfet $inv_nw $inv_l [list t${bit}b vss] [list trim$bit]]
     }
-    lappend strips $bank_right
     row $strips nwell vdd
     row $inverters psub vss
 
