@@ -365,3 +365,29 @@ Comparator decisions set by the time step
   is ngspice's own analysis time. Before the change the sign-off run gave 22 disagreements at tt and none at
   ss_cold at vin_fs = 0 with the 0.1 mV margin. The 0.2 ns window was run at ff_hot only, and tt and ss_cold
   were run with 0.4 ns.
+
+Trim step spread 1.6x across process
+  The half units (w = 0.42 um) took their gate from ibp, the diode of the wide tail mirror, and the narrow
+  devices moved against the tail across process. On the schematic at the nominal sample the step was 0.557 mV at
+  ss_cold and 0.871 mV at ff_hot (ota1_offset, no mismatch, build/trim/base_sch_*), so the residual at ff_hot sat
+  near half of the coarse step. The half units now mirror a diode bank of their own geometry (19 devices), fed
+  with 1.25 uA from two tail fingers through a 4:1 NMOS divider. The same nominal runs then gave 0.594 mV at
+  ss_cold and 0.707 mV at ff_hot (build/trim/a1_sch_*).
+
+  Attempts, ota1_offset on 40 samples, ota1 extracted:
+
+  =======  ===============================================  =======  ==================  ===========  ============  =====================
+  Attempt  Change                                           Corner   Worst residual      Worst range  Untrimmed     Run folder
+  =======  ===============================================  =======  ==================  ===========  ============  =====================
+  landed   half units on ibp                                ff_hot   0.4424 mV (s. 18)                1.8727 mV     sign-off run, 3123d1c
+  landed   half units on ibp                                ss_cold               7.8259 mV (s. 13)
+  1        bank and divider, half units w 0.42, l 3.75      ff_hot   0.4572 mV (s. 32)  9.7789 mV    1.9414 mV     build/trim/a1_ff_hot
+  2        as 1, half units and bank w 0.84, l 7.5          ff_hot   0.3467 mV (s. 8)   9.8638 mV    2.2311 mV     build/trim/a2_ff_hot
+  =======  ===============================================  =======  ==================  ===========  ============  =====================
+
+  Attempt 1 narrowed the step (0.660 to 0.742 mV at ff_hot) but sample 32 kept 0.4572 mV, because its step from
+  code 1 to code 2 was 0.927 mV. Each bit's weight is set by one group of half units alone, so a single half
+  unit's mismatch lands on the low bits. Attempt 2 quadruples the area of every half unit and of the bank, at the
+  same W/L, which halves that mismatch, and the half units are folded into three rows (57,653 um2 against 50,278).
+  Attempt 2 passes DRC and LVS. It was run at ff_hot only. ss_cold and tt, int1_loop, ota1_noise, ota1_alone and a
+  tt block run for the trim_logic cases were not run, so the README and datasheet still give the landed figures.
