@@ -7,12 +7,13 @@ vsupply supply 0 {vdd}
 vtest test 0 0
 
 * OTA OUTPUTS AT THE RAIL, EVERY OTHER NODE DISCHARGED
-.ic v(xdut.y1p)={rail*vdd} v(xdut.y1n)={rail*vdd} v(xdut.y2p)={rail*vdd} v(xdut.y2n)={rail*vdd}
+.ic v(vdd)={vdd} v(xdut.y1p)={rail*vdd} v(xdut.y1n)={rail*vdd} v(xdut.y2p)={rail*vdd} v(xdut.y2n)={rail*vdd}
 
 .options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
 .control
 set num_threads=1
-save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmi)
+* Every node is saved, because the post reads the stress of each 1.8 V device from the record.
+save all
 tran 10n 20u 0 10n uic
 let out1 = (v(xdut.y1p) + v(xdut.y1n))/2
 let out2 = (v(xdut.y2p) + v(xdut.y2n))/2
@@ -30,6 +31,7 @@ let cm_error_mv = 500*(out1_error + out2_error + abs(out1_error - out2_error))
 let input_cm_error_mv = 500*(in1_error + in2_error + abs(in1_error - in2_error))
 print cm_error_mv
 print input_cm_error_mv
+write cmfb_start.raw
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt sc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn vss
+.subckt sc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn rst vss
 
 * SAMPLING CAPACITOR CS1, P SIDE
 xcs1p_0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -65,6 +65,13 @@ xs_tcp t1p g1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 xs_tcn t1n g1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_tip t1p g2 x1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_tin t1n g2 x1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-ON RESET OF CI1
+* From a start with the outputs at a rail, the falling outputs would carry the OTA inputs below ground through
+* Ci1, and the next phase 2 would put more than 2.3 V across xs_tip and xs_tin. Shorting Ci1 until the bias and
+* the CMFB are up lets the inputs follow the outputs down to their common mode instead.
+xs_rsp x1p rst y1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 pF in about 5 ns from the rail
+xs_rsn x1n rst y1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESONATOR CG, 16 FF A SIDE
 * Its top plate dumps into the opposite summing node, so the branch feeds -g*y2 back into integrator 1.

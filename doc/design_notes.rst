@@ -173,7 +173,9 @@ CMFB node too heavy
   The stacked nine-finger CMFB devices put about 0.65 pF on cmc against 0.4 pF of sense capacitance, which divided
   the sensed common mode by about three and left the loop creeping through each phase. They are now one
   w = 6.75 um, l = 1.5 um device a side, and the switched capacitor equals the sense capacitor. A w = 4.5 um,
-  l = 1 um device was tried first, but its flicker noise gave 2.5 uV a device at ff_hot.
+  l = 1 um device was tried first, but its flicker noise gave 2.5 uV a device at ff_hot. Later, when xm6 was
+  given half of xm7's current (see "OTA1 output common mode kicked by slewing"), each side grew to w = 13.5 um,
+  which the layout draws as two 6.75 um halves around the shared outn column.
 
 First-stage loads dominated the noise
   At ff_hot the eight NMOS load devices gave 87 % of the 19.47 uV in band (6.3 to 6.6 uV each, nearly all

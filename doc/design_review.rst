@@ -40,16 +40,17 @@ and D1 to D8 from a review of the first transistor-level runs.
    * - R4
      - At DC no node is above VDD, so an .op bench saw the refp DAC switch off and part of integrator 1 floating.
      - medium
-     - Every .op-based bench holds each boosted gate, through 10 Ohm, at its mean over the middle of the last phase 2
-       of its own settling transient.
+     - Every .op-based bench settles the macro in a transient of its own, then solves a deck without the eight boost
+       drivers, in which a source drives each boosted net at its mean over the middle of the last phase 2.
      - ``int1_loop``, ``int2_loop``, ``ota1_noise`` and ``ota1_offset`` print every held gate and exit with an error
        beyond 20 mV.
    * - R5
      - A 1 TOhm hold loses to gmin, so the CMFB node and the OTA inputs drift in .op.
      - medium
-     - The OTA inputs are held through 1 MOhm at their mean over the last phase 2. The CMFB node starts from its
-       mean over the last clock and is servoed at DC until the output common mode equals its settled mean. A 1 MH
-       choke keeps these holds out of .ac and .noise.
+     - Each held node has a source behind 1 MOhm (1 kOhm for ota1's CMFB reference vref) and a 1e12 H choke, which
+       keeps the hold out of .ac and .noise. One input of each OTA is servoed to the settled output difference and
+       each CMFB node to the settled output common mode, and the other input is held at its mean over the last
+       phase 2.
      - The same benches print every held node with its hold source and settled mean, and exit with an error if a held
        node is more than 0.1 mV from its source or the output common mode more than 10 mV from 0.60 V.
    * - R6
@@ -116,7 +117,8 @@ and D1 to D8 from a review of the first transistor-level runs.
      - ota1's common mode crept through every phase, because the CMFB node carried 0.65 pF of gates against
        0.4 pF of sense capacitance.
      - medium
-     - One smaller CMFB device a side and a switched capacitor equal to the sense capacitor. xm6 then took half of
+     - One smaller CMFB device a side (w = 13.5 um, drawn as two halves) and a switched capacitor equal to the sense
+       capacitor. xm6 then took half of
        xm7's current, which speeds the recovery from the slewing kick at the start of phase 2, and the first-stage
        divider was shortened so that mid follows faster. Partly met: the worst clock still moves 1.40 mV at
        ss_cold, and the differential output keeps a 0.3 mV tail in phase 2, both from the slow mid node.

@@ -81,3 +81,13 @@ def test_command_line(tmp_path, capsys):
     assert stress.main([str(tmp_path / "run.raw"), str(tmp_path / "deck.sp")]) == 0
     assert "stress_max_v = 1.2000" in capsys.readouterr().out
     assert stress.main([str(tmp_path / "absent.raw"), str(tmp_path / "deck.sp")]) == 1
+
+
+def test_run_folder_defaults(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(NETLIST.split("xdut")[0])
+    (tmp_path / "run.sp").write_text("* deck\nxdut n1 n2 vdd 0 cell\n")
+    write_raw(tmp_path / "cmfb_start.raw", vectors(4, n1=0.1, n2=-0.9, vdd=1.2, xdut__inner=0.2, xdut__xsub__inner=0.3))
+    assert stress.main(["cmfb_start.raw", "--dir", str(tmp_path)]) == 0
+    assert "stress_max_v = 2.1000" in capsys.readouterr().out
+    (tmp_path / "run.sp").unlink()
+    assert stress.main(["cmfb_start.raw", "--dir", str(tmp_path)]) == 1

@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import os
 import sys
 
 import numpy as np
@@ -38,13 +39,15 @@ def worst(vectors, devices):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw")
-    parser.add_argument("netlists", nargs="+", help="deck and cell files, read as one netlist")
+    parser.add_argument("raw", help="record, relative to --dir")
+    parser.add_argument("netlists", nargs="*", help="deck and cell files, read as one netlist")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder, whose cells.spice and run.sp are the default netlist")
     args = parser.parse_args(argv)
+    netlists = args.netlists or [os.path.join(args.dir, name) for name in ("cells.spice", "run.sp")]
     try:
-        text = "\n".join(open(path).read() for path in args.netlists)
+        text = "\n".join(open(path).read() for path in netlists)
         devices = netlist.devices(text, THIN_OXIDE)
-        volts, path, pair = worst(rawfile.read(args.raw), devices)
+        volts, path, pair = worst(rawfile.read(os.path.join(args.dir, args.raw)), devices)
     except (OSError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
