@@ -89,6 +89,9 @@ Unless a row says otherwise, the figures come from the sign-off run of ``make te
 3123d1c, which ended SIGNOFF PASS for boostmod and for ota1. The source column says whether a figure comes from the
 model, the schematic or the extracted layout. "Schematic, ota1 extracted" is the whole macro with the drawn ota1.
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The ota1 noise alone comes from run noise of the corrected ota1_alone bench at tt, ss_cold and ff_hot (3.16, 3.06 and
+3.35 uV rms), on which halving the 10 Hz frequency step moves the figure by less than 0.0001 %. The earlier
+4.74 uV of the sign-off run came from 1 MH hold chokes that resonated with the integrator capacitors in the band.
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +183,10 @@ Noise figures are estimates from .noise, because ngspice has no periodic noise a
      - ota1_noise, 3123d1c
    * - ota1 input noise, 10 Hz to 7.8 kHz, alone
      - at most 10 uV rms
-     - 4.74 uV rms
+     - 3.35 uV rms
      - ff_hot
      - extracted
-     - ota1_alone, 3123d1c
+     - ota1_alone, run noise (build/noise/grid_ff_hot)
    * - Integrator 1 phase margin
      - at least 55 deg
      - 66.2 deg

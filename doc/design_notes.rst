@@ -365,3 +365,11 @@ Comparator decisions set by the time step
   is ngspice's own analysis time. Before the change the sign-off run gave 22 disagreements at tt and none at
   ss_cold at vin_fs = 0 with the 0.1 mV margin. The 0.2 ns window was run at ff_hot only, and tt and ss_cold
   were run with 0.4 ns.
+
+ota1_alone noise set by its frequency grid
+  The bench held the OTA inputs and the CMFB node through 1 MOhm and 1 MH, and the chokes resonated with the
+  18 pF on each input near 37 Hz with a Q of about 240. On the 10 Hz grid the figure was 4.74 uV at ff_hot, and
+  on a 5 Hz grid 3.69 uV, because the power-law integration between points spread the narrow peak differently.
+  The chokes are now 1e12 H, as in the macro benches, which puts the resonance at 0.04 Hz. The figure is then
+  3.353 uV at ff_hot on 10, 5 and 1 Hz grids alike. The deck integrates on both the 10 Hz and the 5 Hz grid and
+  exits with an error when they differ by more than 1 %.

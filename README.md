@@ -60,7 +60,7 @@ there except the stretch SNDR figure, which gates nothing.
 | trim_route | 0 violations | 0 | | OpenROAD flow, sky130hd | trim_flow |
 | trim_setup | at least 0 ns | 212.63 ns | slow Liberty | OpenROAD flow, sky130hd | trim_flow |
 | trim_hold | at least 0 ns | 0.25 ns | fast Liberty | OpenROAD flow, sky130hd | trim_flow |
-| ota1_noise_extracted (ota1.toml) | at most 10 uV rms | 4.7413 uV rms (3 values from 4.3041) | ff_hot | extracted | ota1_alone |
+| ota1_noise_extracted (ota1.toml) | at most 10 uV rms | 3.3532 uV rms (3.1595 tt, 3.064 ss_cold, 3.3532 ff_hot), from run noise, not the sign-off run | ff_hot | extracted | ota1_alone |
 
 The planted faults were all caught in the same run: the thin-oxide doubler by device_stress, the Cs1 unit-width
 typo by sndr (67.41 to 68.16 dB), the trim engine's swapped keep decision by trim_bench, and the pair's n-well on
