@@ -3,7 +3,7 @@ CONFIGS := $(CONFIG) signoff/ota1.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
-.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep
+.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep cmfb-ref-step
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -90,3 +90,14 @@ model-sweep:
 	    $(PYTHON) tools/model_sweep.py $$run/spec/model_sndr/$$corner --folder $$run/sweep $$plot \
 	      --name "model_sndr at $$corner" ) 2>&1 | tee $(RECORDS)/model_sweep_$$corner.txt; \
 	done
+
+# The reference amplifier of ota1's CMFB reaches cmc only through the phase-1 switches, which the loop benches
+# hold open, so its stability is read from a step in the running macro. No row uses the bench.
+CMFB_REF_CORNERS := tt ss_cold ff_hot
+CMFB_REF_OUT ?= build/cmfb_ref_step
+cmfb-ref-step:
+	mkdir -p $(RECORDS)
+	( for corner in $(CMFB_REF_CORNERS); do \
+	    signoff sim signoff/ota1.toml cmfb_ref_step --corner $$corner --out $(CMFB_REF_OUT)/$$corner; \
+	    cat $(CMFB_REF_OUT)/$$corner/spec/cmfb_ref_step/$$corner/post.log; \
+	  done ) 2>&1 | tee $(RECORDS)/cmfb_ref_step.txt

@@ -373,3 +373,32 @@ ota1_alone noise set by its frequency grid
   The chokes are now 1e12 H, as in the macro benches, which puts the resonance at 0.04 Hz. The figure is then
   3.353 uV at ff_hot on 10, 5 and 1 Hz grids alike. The deck integrates on both the 10 Hz and the 5 Hz grid and
   exits with an error when they differ by more than 1 %.
+
+Stability of the CMFB reference loop shown by a bias step
+  The reference amplifier (xa1 to xa9, xcbl and xcbh) reaches cmc only through the phase-1 switches, so the
+  phase-2 loop benches hold it open. We read its stability from a transient of the running macro
+  (benches/cmfb_ref_step.sp, ``make cmfb-ref-step``) rather than from an averaged loop gain. The switched
+  capacitors couple four nodes (vcmo and vref in phase 1, the output and cms in phase 2), so their averaged
+  equivalent is no two-terminal 1/(f C) resistor. Its honest form needs controlled sources inside ota1, and the
+  loop crosses over within a decade of the 2 MHz clock, where averaging no longer holds.
+  A vcmo step does not excite the loop, because the SC network shifts the output common mode with vcmo by itself.
+  The bench instead adds 1 uA into the ibias pin after 16 clocks. That changes the current that xm6 must take, cmc
+  moves within a clock, and the output common mode stays off VCMO until vref has moved by as much. We count the
+  loop as stable when the clock-averaged error returns to its level before the step with an overshoot of at most
+  25 % and is within 10 % of its peak at least 4 clocks before the end of the record.
+  The step's own clock also carries a fast kick of the opposite sign from the bias network and the first stage
+  (-22 mV at tt, -37 and -11 mV in the first two clocks at ss_cold, -11 mV at ff_hot). tools/cmfb_ref_post.py takes
+  the largest deviation as the peak, so at tt and ss_cold it took that kick and printed 97 % and 91 % overshoot,
+  which does not describe the loop. Read by hand from the same record after the kick (ota1 extracted, run noise,
+  build/noise/cmfb_ref_step):
+
+  ========  =========  =====================  ==========================  ===========
+  Corner    Peak       Undershoot after it    Settling to 10 % of peak    vref moved
+  ========  =========  =====================  ==========================  ===========
+  tt        21.2 mV    -2.4 mV (11 %)         7 clocks (3.5 us)           +11.7 mV
+  ss_cold   33.8 mV    -0.8 mV (2 %)          5 clocks (2.5 us)           +10.7 mV
+  ff_hot    21.1 mV    -4.2 mV (20 %)         7 clocks (3.5 us)           +12.7 mV
+  ========  =========  =====================  ==========================  ===========
+
+  By that reading the loop is stable at the three corners, least damped at ff_hot. The post must still be
+  changed to take the peak on the side to which cmc moved, and the record made again.

@@ -174,6 +174,7 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | `make trim-drift` | ota1_offset on 20 samples at tt, then the worst sample's code held at 0 C and 70 C |
 | `make boost-corners` | the boost bench at ss_cold and ff_hot, for the datasheet plot |
 | `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, and the spectrum plot at ff_hot |
+| `make cmfb-ref-step` | a 1 uA ibias step in the running macro at tt, ss_cold and ff_hot, for the stability of ota1's CMFB reference loop |
 | `make plots` | the PNG plots in `doc/` from the last sign-off run, the swing record and the boost-corners runs |
 
 ## Pins

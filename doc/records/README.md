@@ -13,6 +13,7 @@ its bench, corner and parameters.
 | trim_drift.txt | `make trim-drift` | ota1_offset on 20 mismatch samples at tt, then the sample with the largest untrimmed offset at 0 C and 70 C with its 27 C code held |
 | boost_corners.txt | `make boost-corners` | the boost bench at ss_cold and ff_hot, whose raw files doc/boost_corners.png plots |
 | model_sweep_tt.txt, model_sweep_ss_cold.txt, model_sweep_ff_hot.txt | `make model-sweep` | model_sndr at the corner, then the model from -80 to 0 dBFS with the parameters of that run |
+| cmfb_ref_step.txt | `make cmfb-ref-step` | the running macro at tt, ss_cold and ff_hot with 1 uA stepped into ibias, the output common-mode error of integrator 1 clock by clock (its peak and overshoot figures are misread, see the design notes) |
 | ota1_alone_grid.txt | by hand, commands in the file | ota1_alone at tt, ss_cold and ff_hot on 10 Hz and 5 Hz grids, the old chokes beside them, and ota1_noise at ff_hot on four grids |
 
 The swing record gives the largest instantaneous excursion from 0.60 V per side after settling, switching
