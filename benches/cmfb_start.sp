@@ -7,6 +7,8 @@ vsupply supply 0 {vdd}
 vtest test 0 0
 
 * OTA OUTPUTS AT THE RAIL, EVERY OTHER NODE DISCHARGED
+* vdd is given too, because with uic the supply otherwise steps under the discharged nodes and its coupling
+* lifts the outputs about 0.7 V above the rail.
 .ic v(vdd)={vdd} v(xdut.y1p)={rail*vdd} v(xdut.y1n)={rail*vdd} v(xdut.y2p)={rail*vdd} v(xdut.y2n)={rail*vdd}
 
 .options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5

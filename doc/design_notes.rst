@@ -404,3 +404,19 @@ Stability of the CMFB reference loop shown by a bias step
 
   By that reading the loop is stable at the three corners, least damped at ff_hot. The post must still be
   changed to take the peak on the side to which cmc moved, and the record made again.
+
+OTA inputs dragged below ground from a rail start
+  From rail = 1 the falling outputs carried x1p and x1n to -0.17 to -0.61 V through Ci1, and the next phase 2 put
+  2.31 V (tt) and 2.41 V (ff_hot_caphigh) across xs_tip and xs_tin. A power-on reset (cells/por.spice) now shorts
+  Ci1 and Ci2 for 2 to 3 us after the supply comes up, so the inputs follow the outputs to their common mode.
+  cmfb_start then gave 1.917 V at tt and 1.913 V at ff_hot_caphigh from rail = 1 (schematic blocks, ota1
+  extracted). The other corners and rail = 0 have not been run on it.
+
+Supply step under uic lifted the start state
+  With uic the supply node started at 0 and stepped to vdd at the first time point, and its coupling through the
+  input pair's gate-to-well capacitance lifted the outputs from the rail to 1.96 V. The deck now gives v(vdd) in
+  its .ic. KLU refuses an .ic on the source node itself (supply), so only vdd is given.
+
+Power-on reset ramp device out of the model bins
+  A 30 um long PMOS found no model, because the kit bins pfet_01v8_lvt only up to 20 um. Two 20 um devices in series
+  left a floating middle node that the uic start drove to -61 V, so one 20 um device charges the timing capacitor.
