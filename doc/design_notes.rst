@@ -365,3 +365,14 @@ Comparator decisions set by the time step
   is ngspice's own analysis time. Before the change the sign-off run gave 22 disagreements at tt and none at
   ss_cold at vin_fs = 0 with the 0.1 mV margin. The 0.2 ns window was run at ff_hot only, and tt and ss_cold
   were run with 0.4 ns.
+
+Looser transient tolerance moved the held boost gate
+  trtol = 14 in ota1_offset's settling transient cut its CPU at ss_cold from 35.7 to 22.1 s (sample 1) and from
+  32.0 to 25.2 s (sample 2). Every offset, residual and range figure stayed the same to 0.1 uV, but the settled g2
+  level moved from 1.84932 to 1.85340 V and from 1.84827 to 1.86541 V. The boost driver's waveform was then no
+  longer resolved, so the change was taken back. ota1_offset keeps its tolerances and its extracted netlist.
+
+A stash raced a bench run
+  A before run was started from the worktree with the changes stashed, and signoff started the bench script after
+  they were restored, so the run used the new code. Before runs are now made from an export of the last commit.
+

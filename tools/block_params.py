@@ -10,6 +10,7 @@ import numpy as np
 
 import netlist
 import rawfile
+import reduce_netlist
 import spicerun
 
 NAMES = ["temp_c", "vref_v", "cs1_f", "ci1_f", "cg_f", "cs2a_f", "cs2b_f", "ci2_f", "cp1_f", "cp2_f", "a0_1", "a0_2",
@@ -361,10 +362,10 @@ def measure(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        header, cells = spicerun.environment("SIGNOFF_HEADER"), spicerun.environment("SIGNOFF_NETLIST")
+        header, cells = spicerun.environment("SIGNOFF_HEADER"), reduce_netlist.bench_netlist(folder)
         vdd, temp = float(spicerun.environment("SIGNOFF_VDD")), float(spicerun.environment("SIGNOFF_TEMP"))
         cells_text = Path(cells).read_text()
-    except (spicerun.SpiceError, OSError, ValueError) as error:
+    except (spicerun.SpiceError, netlist.NetlistError, OSError, ValueError) as error:
         raise BlockError(str(error)) from None
     units = mim_units(cells_text)
     sizes = sorted({size for found in units.values() for size in found})

@@ -8,6 +8,7 @@ import numpy as np
 
 import netlist
 import rawfile
+import reduce_netlist
 import spicerun
 
 TOP = spicerun.ROOT / "cells" / "boostmod.spice"
@@ -18,7 +19,7 @@ SERVOED_INPUTS = ["x1n", "x2n"]
 
 def head():
     """Kit models, cells and bench harness of a flattened-macro bench at DC input, trim code 0 and test low."""
-    return "\n".join([f".include {spicerun.environment('SIGNOFF_HEADER')}", f".include {spicerun.environment('SIGNOFF_NETLIST')}",
+    return "\n".join([f".include {spicerun.environment('SIGNOFF_HEADER')}", f".include {reduce_netlist.bench_netlist()}",
                       f".include {spicerun.ROOT}/benches/harness.spice", ".param vin_fs=0 trim_sign=0 trim_magnitude=0",
                       "vsupply supply 0 {vdd}", "vtest test 0 0"])
 

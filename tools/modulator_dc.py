@@ -12,7 +12,9 @@ import block_params
 import charge_balance
 import density
 import model
+import netlist
 import rawfile
+import reduce_netlist
 import spicerun
 
 PERIOD = 500e-9
@@ -280,11 +282,11 @@ def main():
         clocks = max(CLOCKS, int(float(os.environ.get("SIGNOFF_RECORD_CLOCKS", CLOCKS))))
         saves = " ".join([f"v({name})" for name in TRACES] + [f"v({pin})" for pin in POWER_PINS.values()]
                          + [f"i({probe})" for probe in POWER_PINS])
-        header, netlist = spicerun.environment("SIGNOFF_HEADER"), spicerun.environment("SIGNOFF_NETLIST")
+        header, cells = spicerun.environment("SIGNOFF_HEADER"), spicerun.environment("SIGNOFF_NETLIST")
 
         # LCLK DELAY
         deck = folder / "latch.sp"
-        deck.write_text(LATCH_DECK.format(header=header, netlist=netlist, options=OPTIONS, stop=f"{LATCH_STOP:.6g}"))
+        deck.write_text(LATCH_DECK.format(header=header, netlist=cells, options=OPTIONS, stop=f"{LATCH_STOP:.6g}"))
         _, latch_cpu = spicerun.run(deck, folder / "latch.log")
         latch = rawfile.read(folder / "latch.raw")
         latch_time, latch_clock = rawfile.need(latch, "time"), rawfile.need(latch, "clk")
@@ -294,7 +296,8 @@ def main():
 
         # WHOLE MACRO
         deck = folder / "modulator.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=spicerun.ROOT, vin_fs=vin_fs, saves=saves, options=OPTIONS,
+        deck.write_text(DECK.format(header=header, netlist=reduce_netlist.bench_netlist(folder), root=spicerun.ROOT, vin_fs=vin_fs,
+                                    saves=saves, options=OPTIONS,
                                     marks=marks, **mode, stop=f"{clocks * PERIOD + OVERRUN:.6g}"))
         output, cpu = spicerun.run(deck, folder / "modulator.log")
         vectors = rawfile.read(folder / "modulator.raw")
@@ -317,7 +320,7 @@ def main():
         code = 16 * mode["trim_sign"] + mode["trim_magnitude"]
         modelled = model.dc_density(parameters, vin_fs, folder / "model", MODEL_SEED, test=mode["test"], trim=code)
     except (spicerun.SpiceError, rawfile.RawError, density.DensityError, MeasureError, charge_balance.BalanceError,
-            block_params.BlockError, model.ModelError, ValueError) as error:
+            block_params.BlockError, model.ModelError, netlist.NetlistError, ValueError) as error:
         print(f"modulator_dc: error: {error}", file=sys.stderr)
         return 1
     print(f"* transistors, {os.environ.get('SIGNOFF_CORNER', '?')}, vin_fs {vin_fs:g}, test {mode['test']}, trim4 {mode['trim_sign']} "

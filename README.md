@@ -83,6 +83,28 @@ CPU-s (the longest at tt, 0 FS), about 12 % of it for the breakpoints that resol
 below) and about 60 s for the block runs of the model, so the bench's time-out is 45 minutes. The boostmod
 configuration's rows took 3249 s and its three faults 376 s.
 
+Magic extracts every finger of ota1 as its own device (336 instances, 16 of them dummies with every terminal on
+vss), and ngspice evaluates each one. Benches without mismatch (modulator_dc with its block runs, ota1_noise and
+both loop benches) now include a reduced copy of the netlist (tools/reduce_netlist.py). Dummies are dropped and
+fingers with the same model, size and nets are merged into one device with m = mult = the finger count and their
+summed diffusion, which leaves 74 transistors in ota1. ota1_offset keeps the netlist as extracted, because each
+instance draws its mismatch in netlist order. CPU (user + sys of `signoff sim`, one corner each, this machine, one
+session, runs under build/cpu):
+
+| Bench | Run | Before | After | Figures |
+|---|---|---|---|---|
+| modulator_dc | tt, vin_fs=0.5 | 557 s (before_mdc) | 411 s (after1_mdc) | all equal except power_uw 159.13 to 159.12 |
+| int1_loop | tt | 56.1 s (before_int1_loop) | 43.9 s (after1_int1_loop) | pm_deg 66.2, cm_pm_deg 81.27 both runs |
+| ota1_noise | tt | 61.7 s (before_ota1_noise) | 49.2 s (after1_ota1_noise) | vn_rms_uv 3.139 both runs |
+| ota1_offset | ss_cold, 2 samples | 79.1 s (before_off) | unchanged | |
+
+In a 20-clock run of the same deck at tt, the reduced netlist took 44 s against 73 s, with the same 4340 time
+points and 23552 iterations and the integrator outputs within 0.1 uV. modulator_dc's 160 clocks saved less (386.7
+against 526.0 CPU-s of transient), measured while other workers loaded the machine. The power moved by one count of
+its last digit, because the merged sums round differently and the step control took 4 fewer of 34,440 time points.
+This is about 26 % of modulator_dc and 20 % of the loop and noise benches, so we estimate `make test` at about 8,300
+of its 10,000 CPU-s (modulator_dc 5,700 to 4,200, the nine loop and noise runs about 500 to 400), short of half.
+
 modulator_dc also counts the comparator decisions that disagree with the sign of y2 by more than 0.1 mV. In the
 earlier sign-off run of deefc28 there were 23 to 37 of 128 at ff_hot, with y2 up to 31.7 mV, because the
 transient's time step was longer than the latch's regeneration there. A bench-only PWL source now puts breakpoints
