@@ -109,7 +109,7 @@ def test_operating_point_refuses_a_transient_op():
 
 def test_mim_units_group_the_netlists_capacitors():
     cells = "\n".join(open(block_params.spicerun.ROOT / "cells" / f"{name}.spice").read()
-                      for name in ("sc1", "sc2", "ota1", "ota2", "clockgen", "boost", "comparator", "bias", "cmref"))
+                      for name in ("sc1", "sc2", "ota1", "ota2", "clockgen", "boost", "comparator", "bias", "cmref", "por"))
     units = block_params.mim_units(cells)
     counts = {name: len(found) for name, found in units.items()}
     assert counts == {"cs1_f": 10, "ci1_f": 80, "cg_f": 1, "cs2a_f": 4, "cs2b_f": 1, "ci2_f": 24}
