@@ -13,9 +13,9 @@ def sine(points, amplitude=0.5, harmonic=1):
 
 
 def noise_bins(points):
-    """Bins of the band that count as noise: 10 Hz (or the first bin past the DC lobe) to 7.8 kHz, less the tone lobe."""
+    """Bins of the band that count as noise: 10 Hz (or bin 1, the first past DC) to 7.8 kHz, less the tone lobe."""
     resolution = CLOCK / points
-    low = max(int(np.ceil(10.0 / resolution)), spectrum.LOBE + 1)
+    low = max(int(np.ceil(10.0 / resolution)), 1)
     high = int(np.floor(7812.5 / resolution))
     return high - low + 1 - (2 * spectrum.LOBE + 1)
 
@@ -69,6 +69,18 @@ def test_dc_and_out_of_band_tone_do_not_count():
     outside = spectrum.analyse(base + 0.3 * np.sin(2 * np.pi * 3277 * np.arange(points) / points), CLOCK).sndr_db
     assert shifted == pytest.approx(reference, abs=0.01)
     assert outside == pytest.approx(reference, abs=0.01)
+
+
+def test_noise_near_the_band_start_counts():
+    # A tone at 122 Hz (bin 4 of 65,536 points) leaks into bins 1 to 7, all of which are now noise; counted from
+    # bin 4, as before, three of its seven bins were left out.
+    points = 2 ** 16
+    base = sine(points) + np.random.default_rng(3).normal(0.0, 1e-3, points)
+    reference = spectrum.analyse(base, CLOCK)
+    low = base + 0.01 * np.sin(2 * np.pi * 4 * np.arange(points) / points)
+    found = spectrum.analyse(low, CLOCK)
+    assert found.noise_bins == noise_bins(points)
+    assert found.noise == pytest.approx(reference.noise + 0.01 ** 2 / 2, rel=0.02)
 
 
 def test_bitstream_of_a_first_order_loop():

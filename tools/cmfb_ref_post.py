@@ -38,10 +38,12 @@ def clock_means(time, values, edges):
     return np.array(means)
 
 
-def step_response(time, clock, common_mode, reference, step):
+def step_response(time, clock, common_mode, reference, step, side=0):
     """Figures of the clock-averaged error of common_mode from reference after a step at time step.
 
-    Returns a dict: peak_mv (signed), overshoot_pct, settling_clocks, residual_mv, period_s, and the per-clock
+    side (+1 or -1) names the sign of the loop's own deviation, and the peak is then the largest deviation of that
+    sign, so a kick of the other sign that the step couples into its own clock is not read as the peak. With side 0
+    the peak is the largest deviation of either sign. Returns a dict: peak_mv (signed), overshoot_pct, settling_clocks, residual_mv, period_s, and the per-clock
     deviations (response_mv) from the error before the step."""
     arrays = [np.asarray(item, float) for item in (time, clock, common_mode, reference)]
     if len({item.size for item in arrays}) != 1 or arrays[0].size < 2:
@@ -62,7 +64,9 @@ def step_response(time, clock, common_mode, reference, step):
                         f"at least {BASELINE_CLOCKS} and {3 * BASELINE_CLOCKS} are needed")
     baseline = float(np.mean(error[before[-BASELINE_CLOCKS:]]))
     response = error[after] - baseline
-    peak_index = int(np.argmax(np.abs(response)))
+    if side not in (-1, 0, 1):
+        raise PostError(f"side must be -1, 0 or +1, not {side}")
+    peak_index = int(np.argmax(side * response if side else np.abs(response)))
     peak = float(response[peak_index])
     if abs(peak) < MIN_PEAK:
         raise PostError(f"the step moved the output common mode by only {peak * 1e3:.3f} mV")
@@ -92,14 +96,19 @@ def main(argv=None):
         common_mode = (rawfile.need(vectors, "xdut.y1p") + rawfile.need(vectors, "xdut.y1n")) / 2
         reference = rawfile.need(vectors, "xdut.vcmo")
         vref = rawfile.need(vectors, "xdut.xota1.vref")
-        found = step_response(time, clock, common_mode, reference, args.step)
         edges = rising_edges(time, clock)
         levels = clock_means(time, vref, edges)
+        before = levels[np.nonzero(edges[1:] <= args.step)[0][-1]]
+        # The reference amplifier integrates the common-mode error into vref, so vref's net move has the sign of
+        # the error that the loop itself carried after the step.
+        moved = float(levels[-1] - before)
+        if abs(moved) < MIN_PEAK:
+            raise PostError(f"vref moved by only {moved * 1e3:.3f} mV, so the loop's side of the step is unknown")
+        found = step_response(time, clock, common_mode, reference, args.step, side=int(np.sign(moved)))
     except (rawfile.RawError, PostError) as error:
         print(f"cmfb_ref_post: error: {error}", file=sys.stderr)
         return 1
     period = found["period_s"]
-    before = levels[np.nonzero(edges[1:] <= args.step)[0][-1]]
     print("* output common-mode deviation from its level before the step, clock by clock (mV): "
           + " ".join(f"{value:.3f}" for value in found["response_mv"]))
     print(f"* vref {before:.4f} V before the step and {levels[-1]:.4f} V at the end")

@@ -13,7 +13,9 @@ BAND_LOW_HZ = 10.0
 BAND_HIGH_HZ = 7812.5
 MIN_POINTS = 2 ** 16
 # 4-term Blackman-Harris, periodic. A tone on a bin leaks into exactly three bins either side, and DC into
-# bins 1 to 3, so those bins are counted as signal or left out and every other bin in the band is noise.
+# bins 1 to 3. The record's mean is taken off before the window, so no DC is left to leak, and noise is counted
+# from the first bin at or above the band's 10 Hz (bin 1, 30.5 Hz, in a record of 65,536 points), not from bin 4.
+# The tone's lobe counts as signal, and every other bin in the band is noise.
 COEFFICIENTS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE = len(COEFFICIENTS) - 1
 
@@ -90,11 +92,12 @@ def analyse(signal, clock_hz=CLOCK_HZ, tone_hz=TONE_HZ, band=(BAND_LOW_HZ, BAND_
         raise SpectrumError(f"the tone at {tone * resolution:.1f} Hz does not fit in the band with its window lobe")
 
     shape = window(points)
-    power = 2.0 * np.abs(np.fft.rfft(signal * shape)) ** 2 / (points * np.sum(shape ** 2))
+    # A coherent tone has no mean over the record, so the mean is the record's DC alone.
+    power = 2.0 * np.abs(np.fft.rfft((signal - signal.mean()) * shape)) ** 2 / (points * np.sum(shape ** 2))
 
     signal_power = float(power[tone - LOBE:tone + LOBE + 1].sum())
     noise_mask = np.zeros(power.size, dtype=bool)
-    noise_mask[max(low, LOBE + 1):high + 1] = True
+    noise_mask[max(low, 1):high + 1] = True
     noise_mask[tone - LOBE:tone + LOBE + 1] = False
     noise_power = float(power[noise_mask].sum())
     if signal_power <= 1e-12 * float(power.sum()) or signal_power <= 0.0:
