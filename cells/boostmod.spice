@@ -14,11 +14,11 @@ xboost_g2dp p2dp g2dp vdd vss boost
 xboost_g2dn p2dn g2dn vdd vss boost
 
 * INTEGRATOR 1
-xsc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn rst vss sc1
+xsc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn cmc1 rst vss sc1
 xota1 x1n x1p y1p y1n cmc1 cmc1 vcmo g1 g2 ib1 trim4 trim3 trim2 trim1 trim0 vdd vss ota1
 
 * INTEGRATOR 2
-xsc2 y1p y1n refp refn vcmi vcmo vmid x2p x2n y2p y2n g1 g1d g2 g2d g2dp g2dn rst vss sc2
+xsc2 y1p y1n refp refn vcmi vcmo vmid x2p x2n y2p y2n g1 g1d g2 g2d g2dp g2dn cmc2 rst vss sc2
 xota2 x2n x2p y2p y2n cmc2 cmc2 vcmo g1 g2 ib2 vdd vss ota2
 
 * QUANTIZER

@@ -133,6 +133,11 @@ xa1p ad outp atailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 xa2p vref vcmo atailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1n ad outn atailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa2n vref vcmo atailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The 50 nA tails leave both tail nodes with about 3 fF while the bias starts, and a start with the outputs at 0 V
+* lifts the pair gates by 1 V in 3 ns. The pairs' channel charge then drove the nodes to 2.5 V in the simulation.
+* 100 fF on each holds them below 0.4 V and adds a pole far above the amplifier's unity gain.
+xctp atailp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; tail hold, about 100 fF
+xctn atailn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xa3 ad ad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4 vref ad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The integrating capacitor is split between the rails, so vref powers up near half of vdd. Held at vss it

@@ -1,4 +1,4 @@
-.subckt sc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn rst vss
+.subckt sc1 inp inn refp refn vcmi vcmo vmid y2p y2n x1p x1n y1p y1n g1 g1d g1di g1ds g2 g2d g2dp g2dn cmc rst vss
 
 * SAMPLING CAPACITOR CS1, P SIDE
 xcs1p_0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -72,6 +72,11 @@ xs_tin t1n g2 x1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 * the CMFB are up lets the inputs follow the outputs down to their common mode instead.
 xs_rsp x1p rst y1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 pF in about 5 ns from the rail
 xs_rsn x1n rst y1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The outputs falling from a rail would carry ota1's CMFB node cmc below ground through its sense capacitors
+* (-0.37 V at ss_cold), and phase 2 would put 2.05 V across the CMFB switches. Tying cmc to both outputs until
+* the reset ends leaves the sense capacitors discharged, and the CMFB devices hold the outputs near their Vgs.
+xs_rcp y1p rst cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the CMFB switches
+xs_rcn y1n rst cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESONATOR CG, 16 FF A SIDE
 * Its top plate dumps into the opposite summing node, so the branch feeds -g*y2 back into integrator 1.

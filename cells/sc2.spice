@@ -1,4 +1,4 @@
-.subckt sc2 y1p y1n refp refn vcmi vcmo vmid x2p x2n y2p y2n g1 g1d g2 g2d g2dp g2dn rst vss
+.subckt sc2 y1p y1n refp refn vcmi vcmo vmid x2p x2n y2p y2n g1 g1d g2 g2d g2dp g2dn cmc rst vss
 
 * INPUT CAPACITOR CS2A, 4 UNITS A SIDE
 xcsap t2p bap cap4
@@ -46,6 +46,9 @@ xs_tin t2n g2 x2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 * POWER-ON RESET OF CI2
 xs_rsp x2p rst y2p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4.8 pF, scaled from sc1
 xs_rsn x2n rst y2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ota2's CMFB node, tied to both outputs for the reset as in sc1
+xs_rcp y2p rst cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_rcn y2n rst cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ESTIMATED WIRE LOADS
 * MIM bottom plates carry about 5 fF a 10 um unit to substrate, which the kit model leaves out.

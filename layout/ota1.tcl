@@ -7,7 +7,7 @@ set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
 set cmsplit {w 0.42 l 1 cap 10}
 set trim {w 0.42 l 3.75 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
-set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5}
+set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5 tail 7}
 set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
 
 source [file join [file dirname [info script]] route.tcl]
@@ -146,7 +146,7 @@ proc cmfb_reference {} {
     row [list [list nfet $wb $lb {nb vss} {nb}] \
         [list nfet $wb $lb {atailp vss atailn} {nb nb}] \
         [list nfet $wa $la {ad atailp vref atailn ad} {outp vcmo vcmo outn}]] psub vss
-    capacitors [list [list $cap 1 vref vss] [list $cap 1 vref vdd]]
+    capacitors [list [list $cap 1 vref vss] [list $cap 1 vref vdd] [list $tail 1 atailp vss] [list $tail 1 atailn vss]]
 }
 
 # SC CMFB
