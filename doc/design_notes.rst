@@ -173,7 +173,9 @@ CMFB node too heavy
   The stacked nine-finger CMFB devices put about 0.65 pF on cmc against 0.4 pF of sense capacitance, which divided
   the sensed common mode by about three and left the loop creeping through each phase. They are now one
   w = 6.75 um, l = 1.5 um device a side, and the switched capacitor equals the sense capacitor. A w = 4.5 um,
-  l = 1 um device was tried first, but its flicker noise gave 2.5 uV a device at ff_hot.
+  l = 1 um device was tried first, but its flicker noise gave 2.5 uV a device at ff_hot. Later, when xm6 was
+  given half of xm7's current (see "OTA1 output common mode kicked by slewing"), each side grew to w = 13.5 um,
+  which the layout draws as two 6.75 um halves around the shared outn column.
 
 First-stage loads dominated the noise
   At ff_hot the eight NMOS load devices gave 87 % of the 19.47 uV in band (6.3 to 6.6 uV each, nearly all
@@ -365,6 +367,69 @@ Comparator decisions set by the time step
   is ngspice's own analysis time. Before the change the sign-off run gave 22 disagreements at tt and none at
   ss_cold at vin_fs = 0 with the 0.1 mV margin. The 0.2 ns window was run at ff_hot only, and tt and ss_cold
   were run with 0.4 ns.
+
+ota1_alone noise set by its frequency grid
+  The bench held the OTA inputs and the CMFB node through 1 MOhm and 1 MH, and the chokes resonated with the
+  18 pF on each input near 37 Hz with a Q of about 240. On the 10 Hz grid the figure was 4.74 uV at ff_hot, and
+  on a 5 Hz grid 3.69 uV, because the power-law integration between points spread the narrow peak differently.
+  The chokes are now 1e12 H, as in the macro benches, which puts the resonance at 0.04 Hz. The figure is then
+  3.353 uV at ff_hot on 10, 5 and 1 Hz grids alike. The deck integrates on both the 10 Hz and the 5 Hz grid and
+  exits with an error when they differ by more than 1 %.
+
+Stability of the CMFB reference loop shown by a bias step
+  The reference amplifier (xa1 to xa9, xcbl and xcbh) reaches cmc only through the phase-1 switches, so the
+  phase-2 loop benches hold it open. We read its stability from a transient of the running macro
+  (benches/cmfb_ref_step.sp, ``make cmfb-ref-step``) rather than from an averaged loop gain. The switched
+  capacitors couple four nodes (vcmo and vref in phase 1, the output and cms in phase 2), so their averaged
+  equivalent is no two-terminal 1/(f C) resistor. Its honest form needs controlled sources inside ota1, and the
+  loop crosses over within a decade of the 2 MHz clock, where averaging no longer holds.
+  A vcmo step does not excite the loop, because the SC network shifts the output common mode with vcmo by itself.
+  The bench instead adds 1 uA into the ibias pin after 16 clocks. That changes the current that xm6 must take, cmc
+  moves within a clock, and the output common mode stays off VCMO until vref has moved by as much. We count the
+  loop as stable when the clock-averaged error returns to its level before the step with an overshoot of at most
+  25 % and is within 10 % of its peak at least 4 clocks before the end of the record.
+  The step's own clock also carries a fast kick of the opposite sign from the bias network and the first stage
+  (-22 mV at tt, -37 and -11 mV in the first two clocks at ss_cold, -11 mV at ff_hot). tools/cmfb_ref_post.py takes
+  the largest deviation as the peak, so at tt and ss_cold it took that kick and printed 97 % and 91 % overshoot,
+  which does not describe the loop. Read by hand from the same record after the kick (ota1 extracted, run noise,
+  build/noise/cmfb_ref_step):
+
+  ========  =========  =====================  ==========================  ===========
+  Corner    Peak       Undershoot after it    Settling to 10 % of peak    vref moved
+  ========  =========  =====================  ==========================  ===========
+  tt        21.2 mV    -2.4 mV (11 %)         7 clocks (3.5 us)           +11.7 mV
+  ss_cold   33.8 mV    -0.8 mV (2 %)          5 clocks (2.5 us)           +10.7 mV
+  ff_hot    21.1 mV    -4.2 mV (20 %)         7 clocks (3.5 us)           +12.7 mV
+  ========  =========  =====================  ==========================  ===========
+
+  By that reading the loop is stable at the three corners, least damped at ff_hot. The post must still be
+  changed to take the peak on the side to which cmc moved, and the record made again.
+
+OTA inputs dragged below ground from a rail start
+  From rail = 1 the falling outputs carried x1p and x1n to -0.17 to -0.61 V through Ci1, and the next phase 2 put
+  2.31 V (tt) and 2.41 V (ff_hot_caphigh) across xs_tip and xs_tin. A power-on reset (cells/por.spice) now shorts
+  Ci1 and Ci2 for 2 to 3 us after the supply comes up, so the inputs follow the outputs to their common mode.
+  cmfb_start then gave 1.917 V at tt and 1.913 V at ff_hot_caphigh from rail = 1 (schematic blocks, ota1
+  extracted). The other corners and rail = 0 have not been run on it.
+
+Supply step under uic lifted the start state
+  With uic the supply node started at 0 and stepped to vdd at the first time point, and its coupling through the
+  input pair's gate-to-well capacitance lifted the outputs from the rail to 1.96 V. The deck now gives v(vdd) in
+  its .ic. KLU refuses an .ic on the source node itself (supply), so only vdd is given.
+
+Power-on reset ramp device out of the model bins
+  A 30 um long PMOS found no model, because the kit bins pfet_01v8_lvt only up to 20 um. Two 20 um devices in series
+  left a floating middle node that the uic start drove to -61 V, so one 20 um device charges the timing capacitor.
+
+Looser transient tolerance moved the held boost gate
+  trtol = 14 in ota1_offset's settling transient cut its CPU at ss_cold from 35.7 to 22.1 s (sample 1) and from
+  32.0 to 25.2 s (sample 2). Every offset, residual and range figure stayed the same to 0.1 uV, but the settled g2
+  level moved from 1.84932 to 1.85340 V and from 1.84827 to 1.86541 V. The boost driver's waveform was then no
+  longer resolved, so the change was taken back. ota1_offset keeps its tolerances and its extracted netlist.
+
+A stash raced a bench run
+  A before run was started from the worktree with the changes stashed, and signoff started the bench script after
+  they were restored, so the run used the new code. Before runs are now made from an export of the last commit.
 
 Trim step spread 1.6x across process
   The half units (w = 0.42 um) took their gate from ibp, the diode of the wide tail mirror, and the narrow
