@@ -101,14 +101,22 @@ def search(tmp_path, offset_mv, engine=ROOT / trim_logic.ENGINE):
     return trim_logic.parse_result(done.stdout, "probe")
 
 
+# The offsets follow the step of the case file, so each case stays the same fraction of a step when the block
+# parameters are taken again.
+def step_mv():
+    model, _ = trim_logic.load_cases(ROOT / trim_logic.CASES)
+    return model["trim_step_v"] * 1e3
+
+
 def test_positive_offset_takes_trim4_and_rounds_up(tmp_path):
-    result = search(tmp_path, 4.0)      # 5.67 steps of 0.705 mV
+    offset = 5.67 * step_mv()
+    result = search(tmp_path, offset)
     assert result["ideal"] == "1/6" and result["fused"] == "1/6" and result["verdict"] == "PASS"
-    assert result["residual"] == pytest.approx(4.0 - 6 * 0.705, abs=1e-3)
+    assert result["residual"] == pytest.approx(offset - 6 * step_mv(), abs=1e-3)
 
 
 def test_negative_offset_rounds_down_after_the_neighbour(tmp_path):
-    result = search(tmp_path, -6.5)     # 9.22 steps
+    result = search(tmp_path, -9.22 * step_mv())
     assert result["fused"] == "0/9" and result["verdict"] == "PASS"
 
 

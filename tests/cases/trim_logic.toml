@@ -1,6 +1,6 @@
 # Model parameters for the trim bench: the block parameters at tt that model_sndr printed in the run
-# `signoff sim signoff/boostmod.toml model_sndr --corner tt` of commit fd79f21 (ota1 extracted), rounded to four
-# figures. ota1_offset_v is left out because every case sets its own.
+# `signoff sim signoff/boostmod.toml model_sndr --corner tt` of commit f49cbce (ota1 extracted, trim half units on
+# their own bank), rounded to four figures. ota1_offset_v is left out because every case sets its own.
 
 [model]
 temp_c = 27.0
@@ -11,23 +11,23 @@ cg_f = 16.02e-15
 cs2a_f = 0.8242e-12
 cs2b_f = 0.2060e-12
 ci2_f = 4.945e-12
-cp1_f = 1.488e-12
+cp1_f = 1.411e-12
 cp2_f = 0.2979e-12
-a0_1 = 903.8
+a0_1 = 905.4
 a0_2 = 1283.0
-tau1_s = 18.72e-9
+tau1_s = 19.76e-9
 tau2_s = 14.19e-9
-slew1_vps = 11.40e6
+slew1_vps = 11.35e6
 slew2_vps = 10.35e6
 phase_s = 244.4e-9
-ota1_white_v2hz = 2.854e-16
-ota1_flicker_v2 = 1.137e-12
-ota1_unity_hz = 9.921e6
+ota1_white_v2hz = 2.790e-16
+ota1_flicker_v2 = 1.154e-12
+ota1_unity_hz = 9.328e6
 ota2_white_v2hz = 8.453e-16
-trim_step_v = 0.7050e-3
+trim_step_v = 0.6339e-3
 comparator_offset_v = 0.0               # -0.08 uV in that run, below the bisection's resolution
 
-# Offsets of ota1 in mV. The trim range is +/-10.58 mV at this step.
+# Offsets of ota1 in mV. The trim range is +/-9.51 mV at this step.
 [[case]]
 name = "negative_beyond_range"
 ota1_offset_mv = -12.0
@@ -98,6 +98,8 @@ name = "positive_beyond_range"
 ota1_offset_mv = 12.0
 seed = 24
 
+# Written inside the +/-10.58 mV range of the 0.705 mV step. The 0.634 mV step puts both beyond the range, so the
+# bench expects the full code and a residual of 0.79 mV. The 9.3 mV cases keep the full code inside the range.
 [[case]]
 name = "negative_10p3mv"
 ota1_offset_mv = -10.3
@@ -107,3 +109,13 @@ seed = 25
 name = "positive_10p3mv"
 ota1_offset_mv = 10.3
 seed = 26
+
+[[case]]
+name = "negative_9p3mv"
+ota1_offset_mv = -9.3
+seed = 27
+
+[[case]]
+name = "positive_9p3mv"
+ota1_offset_mv = 9.3
+seed = 28
