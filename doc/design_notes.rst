@@ -439,20 +439,71 @@ Trim step spread 1.6x across process
   with 1.25 uA from two tail fingers through a 4:1 NMOS divider. The same nominal runs then gave 0.594 mV at
   ss_cold and 0.707 mV at ff_hot (build/trim/a1_sch_*).
 
-  Attempts, ota1_offset on 40 samples, ota1 extracted:
+  Attempts, ota1_offset on 40 samples, ota1 extracted (the step is the offset change from code -15 to +15,
+  divided by 30):
 
-  =======  ===============================================  =======  ==================  ===========  ============  =====================
-  Attempt  Change                                           Corner   Worst residual      Worst range  Untrimmed     Run folder
-  =======  ===============================================  =======  ==================  ===========  ============  =====================
-  landed   half units on ibp                                ff_hot   0.4424 mV (s. 18)                1.8727 mV     sign-off run, 3123d1c
-  landed   half units on ibp                                ss_cold               7.8259 mV (s. 13)
-  1        bank and divider, half units w 0.42, l 3.75      ff_hot   0.4572 mV (s. 32)  9.7789 mV    1.9414 mV     build/trim/a1_ff_hot
-  2        as 1, half units and bank w 0.84, l 7.5          ff_hot   0.3467 mV (s. 8)   9.8638 mV    2.2311 mV     build/trim/a2_ff_hot
-  =======  ===============================================  =======  ==================  ===========  ============  =====================
+  =======  ===========================================  =======  =================  =================  =================  ==============  ======================
+  Attempt  Change                                       Corner   Worst residual     Worst range        Untrimmed          Step (mV)       Run folder
+  =======  ===========================================  =======  =================  =================  =================  ==============  ======================
+  landed   half units on ibp                            ff_hot   0.4424 mV (s. 18)                     1.8727 mV                          sign-off run, 3123d1c
+  landed   half units on ibp                            ss_cold                     7.8259 mV (s. 13)
+  1        bank and divider, half units w 0.42, l 3.75  ff_hot   0.4572 mV (s. 32)  9.7789 mV (s. 37)  1.9414 mV (s. 34)  0.660 to 0.742  build/trim/a1_ff_hot
+  2        as 1, half units and bank w 0.84, l 7.5      ff_hot   0.3467 mV (s. 8)   9.8638 mV (s. 27)  2.2311 mV (s. 18)  0.659 to 0.741  build/trim/a2_ff_hot
+  2        as 2, merged with the reset and tail caps    ss_cold  0.2978 mV (s. 23)  8.3037 mV (s. 19)  2.1618 mV (s. 33)  0.560 to 0.657  build/trim/a2m_ss_cold
+  2        as 2, merged with the reset and tail caps    tt       0.3275 mV (s. 23)  8.7882 mV (s. 19)  2.1403 mV (s. 33)  0.592 to 0.685  build/trim/a2m_tt
+  2        as 2, merged with the reset and tail caps    ff_hot   0.3720 mV (s. 11)  9.7340 mV (s. 19)  2.1500 mV (s. 33)  0.655 to 0.746  build/trim/a2m_ff_hot
+  =======  ===========================================  =======  =================  =================  =================  ==============  ======================
 
   Attempt 1 narrowed the step (0.660 to 0.742 mV at ff_hot) but sample 32 kept 0.4572 mV, because its step from
   code 1 to code 2 was 0.927 mV. Each bit's weight is set by one group of half units alone, so a single half
   unit's mismatch lands on the low bits. Attempt 2 quadruples the area of every half unit and of the bank, at the
   same W/L, which halves that mismatch, and the half units are folded into three rows (57,653 um2 against 50,278).
-  Attempt 2 passes DRC and LVS. It was run at ff_hot only. ss_cold and tt, int1_loop, ota1_noise, ota1_alone and a
-  tt block run for the trim_logic cases were not run, so the README and datasheet still give the landed figures.
+
+  After the merge with the power-on reset and the 100 fF reference-amplifier tail capacitors the layout is
+  58,031 um2, and it passes DRC and LVS. The worst residual of the three corners is 0.3720 mV at ff_hot, under the
+  0.40 mV aim, and the narrowest range is 8.3037 mV at ss_cold. The landed step was 0.536 to 0.568 mV at ss_cold,
+  0.685 to 0.718 mV at tt and 0.852 to 0.887 mV at ff_hot (datasheet, Offset before and after trim), so the
+  spread from ss_cold to ff_hot fell from 1.6x to 1.15x.
+
+  Each drawn device draws its mismatch in netlist order, so every layout change gives each sample a new draw. The
+  sample numbers therefore differ between the rows, and a change of the worst untrimmed offset (1.87 to 2.23 mV)
+  can come from the draw as well as from the circuit.
+
+  Other benches at tt on the merged attempt 2, against the figures that the README gives for main:
+
+  ====================  ===================  ==================  ===========================
+  Figure                Main                 Attempt 2, merged   Run folder
+  ====================  ===================  ==================  ===========================
+  int1_loop pm_deg      66.2 deg             68.36 deg           build/trim/a2m_int1_loop_tt
+  int1_loop cm_pm_deg   81.27 deg            82.02 deg           build/trim/a2m_int1_loop_tt
+  ota1_noise            3.139 uV rms         3.114 uV rms        build/trim/a2m_ota1_noise_tt
+  ota1_alone            3.1595 uV rms        3.1334 uV rms       build/trim/a2m_ota1_alone_tt
+  model_sndr            82.63 dB             83.07 dB            build/trim/a2m_model_sndr_tt
+  ====================  ===================  ==================  ===========================
+
+  The main figures for int1_loop's cm_pm_deg and ota1_noise come from the reduced-netlist runs under build/cpu,
+  ota1_alone's from run noise, and pm_deg and model_sndr from the sign-off run of 3123d1c. model_sndr's spectrum
+  has since been changed to take the mean off and count noise from bin 1, so its two figures are not from the
+  same post. ss_cold and ff_hot were not run for these benches, nor ``make trim-drift``.
+
+Trim bench cases beyond the new range
+  The trim_logic cases take their model parameters from a model_sndr run at tt. The half-unit bank lowered the
+  step there from 0.705 to 0.634 mV, so the range fell from +/-10.58 to +/-9.51 mV, and the two 10.3 mV cases,
+  written inside the range, now lie beyond it. The bench clips the expected code at 15 and widens its limit to
+  the residual at that code, so they still pass (0.7915 mV residual, 0.9138 mV limit). We took the parameters from
+  the tt run of the merged attempt 2 (build/trim/a2m_model_sndr_tt), kept both cases with a comment on why they are
+  now beyond the range, and added cases at +/-9.3 mV for the full code inside it. All 18 cases pass
+  (build/trim/a2m_trim_logic).
+  Two tests of the engine on its first-order stand-in read the step from the same file but wrote their offsets
+  for 0.705 mV (4.0 mV as 5.67 steps, -6.5 mV as 9.22 steps). At 0.634 mV those are 6.31 and 10.25 steps, so
+  they failed. Their offsets are now those fractions of the file's step, and the checks are unchanged.
+
+Planted Cs1 typo no longer applied
+  The power-on reset added the ports cmc and rst to sc1, and the patch of the cs1_unit_width_typo fault still
+  carried the old subcircuit line as context, so git apply refused it and the fault could not run. The patch now
+  carries the new line. Its fault run was not repeated here.
+
+Trim DAC open-loop symmetry restored
+  In the open-loop case of tests/test_trim_dac.py the full codes moved the load current by -0.227 and +0.212 uA.
+  With the half units on their own bank they move it by -0.1745 and +0.1748 uA, so the test is no longer an
+  expected failure.

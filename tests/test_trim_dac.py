@@ -31,9 +31,6 @@ def test_summed_load_current_does_not_follow_the_code(tmp_path):
         assert abs(found[code][0] - base) / base < 0.01
 
 
-# Listed miss (signoff/pending, trim_dac_open_loop_symmetry): with the shorter first-stage divider the two full
-# codes move the load current by -0.227 and +0.212 uA, 7 % apart, in this open-loop case.
-@pytest.mark.xfail(reason="7 % apart in open loop since the first-stage divider was shortened", strict=False)
 def test_full_codes_steer_opposite_ways(tmp_path):
     found = run_case(tmp_path)
     up, down = found[15][1] - found[0][1], found[-15][1] - found[0][1]
