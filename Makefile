@@ -3,7 +3,7 @@ CONFIGS := $(CONFIG) signoff/ota1.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
-.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep cmfb-ref-step
+.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep cmfb-ref-step start-states
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -101,3 +101,14 @@ cmfb-ref-step:
 	    signoff sim signoff/ota1.toml cmfb_ref_step --corner $$corner --out $(CMFB_REF_OUT)/$$corner; \
 	    cat $(CMFB_REF_OUT)/$$corner/spec/cmfb_ref_step/$$corner/post.log; \
 	  done ) 2>&1 | tee $(RECORDS)/cmfb_ref_step.txt
+
+# A supply ramp and an input overload, read for the state that each leaves and for device stress. No row uses
+# either bench.
+START_CORNERS := tt ff_hot_caphigh
+START_OUT ?= build/start_states
+start-states:
+	mkdir -p $(RECORDS)
+	( for corner in $(START_CORNERS); do for bench in power_ramp overload; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(START_OUT)/$$bench/$$corner; \
+	    cat $(START_OUT)/$$bench/$$corner/spec/$$bench/$$corner/post.log; \
+	  done; done ) 2>&1 | tee $(RECORDS)/start_states.txt

@@ -8,6 +8,7 @@
 .include ../cells/comparator.spice
 .include ../cells/bias.spice
 .include ../cells/cmref.spice
+.include ../cells/por.spice
 .include harness.spice
 xdut vdd vss inp inn refp refn ibias clk test trim4 trim3 trim2 trim1 trim0 dout boostmod
 .param vin_fs=0 trim_sign=0 trim_magnitude=0 step_ua=1

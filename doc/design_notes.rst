@@ -402,20 +402,55 @@ Stability of the CMFB reference loop shown by a bias step
   ff_hot    21.1 mV    -4.2 mV (20 %)         7 clocks (3.5 us)           +12.7 mV
   ========  =========  =====================  ==========================  ===========
 
-  By that reading the loop is stable at the three corners, least damped at ff_hot. The post must still be
-  changed to take the peak on the side to which cmc moved, and the record made again.
+  By that reading the loop is stable at the three corners, least damped at ff_hot. The post now takes the peak on
+  the side to which vref moved, because the reference amplifier integrates the error into vref, and gives the
+  same figures from the same records. doc/records/cmfb_ref_step.txt holds the run of ``make cmfb-ref-step``.
 
 OTA inputs dragged below ground from a rail start
   From rail = 1 the falling outputs carried x1p and x1n to -0.17 to -0.61 V through Ci1, and the next phase 2 put
   2.31 V (tt) and 2.41 V (ff_hot_caphigh) across xs_tip and xs_tin. A power-on reset (cells/por.spice) now shorts
   Ci1 and Ci2 for 2 to 3 us after the supply comes up, so the inputs follow the outputs to their common mode.
   cmfb_start then gave 1.917 V at tt and 1.913 V at ff_hot_caphigh from rail = 1 (schematic blocks, ota1
-  extracted). The other corners and rail = 0 have not been run on it.
+  extracted, build/lead/e1_try3).
+
+CMFB nodes dragged below ground from a rail start
+  With Ci1 and Ci2 reset, the same fall carried each OTA's CMFB node through its sense capacitors, which start
+  with the full rail across them. From rail = 1 cmc2 reached -0.37 V and cmc1 -0.30 V at ss_cold, and phase 2
+  put 2.05 V across ota2's xs2b and xs2d for 234 ns. The reset now also ties cmc1 and cmc2 to both outputs of
+  their OTA (xs_rcp and xs_rcn in sc1 and sc2). The sense capacitors stay discharged, and the CMFB devices,
+  diode-connected for the reset, hold the outputs near their Vgs.
+
+Reference-amplifier tails lifted by channel charge
+  From rail = 0, with the supply up and every other node discharged, the outputs rose by 1 V in 3 ns while ota1's
+  reference amplifier had no bias yet. Its tail nodes atailp and atailn carry about 3 fF, and the quasi-static
+  channel charge of the 4/8 um pairs lifted them to 2.52 V at tt and 2.73 V at ff_hot, which put the same
+  across the tail devices. A single device with its source on 3 fF and its gate ramped by 1 V in 3 ns reaches
+  4.0 V in the kit model, 0.35 V with 100 fF and 0.12 V with 1 pF. Each tail node now has a 100 fF MIM
+  capacitor to vss, which sets a pole far above the amplifier's unity gain.
+
+  cmfb_start on commit 5a21eb4 (schematic blocks, ota1 extracted, build/lead/e1_r5 for rail = 0 and
+  build/lead/e1_r6 for rail = 1):
+
+  ===============  ==============  ==============  ===============  ===============
+  Corner           stress, rail 0  stress, rail 1  cm_error, worst  input cm, worst
+  ===============  ==============  ==============  ===============  ===============
+  tt               1.7939 V        1.8038 V        4.25 mV          3.02 mV
+  ss_cold          1.7115 V        1.7096 V        3.31 mV          2.03 mV
+  ff_hot           1.8516 V        1.8291 V        6.42 mV          6.04 mV
+  ff_hot_caphigh   1.9066 V        1.8939 V        5.96 mV          4.05 mV
+  ===============  ==============  ==============  ===============  ===============
+
+  The worst device is then the boosted gate of xs_tip over the substrate at the first phase 2, the driver's own
+  level. The bench's start state is its own, outputs at the rail and every other node discharged. The landed deck
+  let the supply step under that state and so started the outputs at 1.96 V rather than at the rail (next note).
 
 Supply step under uic lifted the start state
   With uic the supply node started at 0 and stepped to vdd at the first time point, and its coupling through the
   input pair's gate-to-well capacitance lifted the outputs from the rail to 1.96 V. The deck now gives v(vdd) in
-  its .ic. KLU refuses an .ic on the source node itself (supply), so only vdd is given.
+  its .ic. KLU refuses an .ic on the source node itself (supply), so only vdd is given. With Ci1 and Ci2 reset
+  and the old supply step, rail = 1 still gave 1.978 V across xs_rsn and the output devices at ff_hot, at the
+  first time point, from that lift alone (the run folders of build/lead/e1_v rerun by hand without v(vdd) in
+  the .ic, and not kept).
 
 Power-on reset ramp device out of the model bins
   A 30 um long PMOS found no model, because the kit bins pfet_01v8_lvt only up to 20 um. Two 20 um devices in series
@@ -431,3 +466,12 @@ A stash raced a bench run
   A before run was started from the worktree with the changes stashed, and signoff started the bench script after
   they were restored, so the run used the new code. Before runs are now made from an export of the last commit.
 
+
+SNDR noise counted from 122 Hz
+  The Blackman-Harris window spreads DC into bins 1 to 3, so the noise sum started at bin 4, 122 Hz in a record of
+  65,536 clocks, against the band's 10 Hz. tools/spectrum.py now takes the record's mean off before the window,
+  and a coherent tone has no mean, so no DC is left to leak, and noise is counted from bin 1. In the model_sndr
+  run at tt on 5a21eb4 (build/lead/e5_tt) the same bits gave 83.30 dB counted from bin 4 and 83.11 dB from
+  bin 1, with bins 1 to 3 holding 4.2 % of the noise. Bin 1 reaches down to about 15 Hz. If its power of
+  1.92e-11 FS^2 rises as 1/f below it, 10 to 15 Hz holds about 0.7e-11, 1.1 % of the in-band noise (0.05 dB),
+  and that part is left out.

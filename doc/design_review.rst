@@ -152,3 +152,48 @@ and D1 to D8 from a review of the first transistor-level runs.
      - low
      - The dummies are MIM capacitors of the same lift charge, at no pump energy. With the drawn ota1 the margins are 17 and 19 mV.
      - ``vboost_min``, ``vboost_max`` and ``device_stress`` at all five corners.
+
+A later review read the landed netlists, benches and model against each other, with review runs that saved every
+node of cmfb_start. E1 to E5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - From rail = 1 the falling outputs drag the OTA inputs through Ci1 to -0.61 V, and the next phase 2 puts 2.31
+       to 2.41 V across the sc1 switch from t1 to x1.
+     - high
+     - A power-on reset (cells/por.spice) shorts Ci1 and Ci2 and ties each CMFB node to its OTA's outputs for 2 to
+       3 us after the supply comes up. ota1's reference-amplifier tails carry 100 fF each. The bench starts with
+       the supply node at vdd, so the outputs start at the rail.
+     - Locked row ``device_stress_startup`` at tt, ss_cold, ff_hot and ff_hot_caphigh from both rails (1.9066 V
+       worst, ff_hot_caphigh rail = 0, build/lead/e1_r5 and e1_r6 on 5a21eb4); ``make start-states`` for a supply
+       ramp and an overload (recorded).
+   * - E2
+     - ota1_alone's noise depended on its frequency grid, because the 1 MH hold chokes resonated in band.
+     - medium
+     - 1e12 H chokes, and the deck integrates on two grids and fails if they differ by more than 1 %.
+     - ``ota1_noise_extracted`` (3.3532 uV at ff_hot); doc/records/ota1_alone_grid.txt.
+   * - E3
+     - No bench showed the stability of ota1's CMFB reference loop, which the phase-2 loop benches hold open.
+     - medium
+     - A 1 uA step into ibias in the running macro, read as the clock-averaged output common-mode error. The loop
+       counts as stable with at most 25 % overshoot, settled before the end of the record.
+     - ``make cmfb-ref-step`` at tt, ss_cold and ff_hot (doc/records/cmfb_ref_step.txt).
+   * - E4
+     - R4, R5 and D3 described holds and sizes that the code no longer had.
+     - low
+     - The rows and the design notes now say what the code does.
+     - Reading of R4, R5, D3 against the benches and ota1.spice.
+   * - E5
+     - The SNDR noise sum started at bin 4 (122 Hz), not at the band's 10 Hz.
+     - low
+     - The record's mean is taken off before the window, and noise is counted from bin 1 (30.5 Hz). The part
+       from 10 to about 15 Hz is left out, at most about 1 % of the in-band noise (0.05 dB) by the power of bin 1.
+     - ``model_sndr``; tests/test_spectrum.py (a tone in bins 1 to 7 counts as noise).

@@ -139,7 +139,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 | the MIM units of the netlist, the clock generator and the comparator | every capacitor from its unit count and the unit's capacitance at the corner, the phase-2 width, the comparator's offset by bisection from reset with 10 ps steps |
 
 model_sndr prints every parameter with its run and the SNDR of a 1 kHz tone at -6 dBFS over 65536 clocks
-(tools/spectrum.py: 4-term Blackman-Harris window, coherent odd bin, 10 Hz to 7.8 kHz). modulator_dc runs the model
+(tools/spectrum.py: 4-term Blackman-Harris window after the record's mean is taken off, coherent odd bin, noise
+from bin 1 at 30.5 Hz to 7.8 kHz, so the band's 10 to 15 Hz is left out, about 1 % of the noise by estimate). modulator_dc runs the model
 with the same kind of parameters at the transistors' input, mode and clocks, and prints model_error_pct.
 
 ## Trim engine
@@ -197,6 +198,7 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | `make boost-corners` | the boost bench at ss_cold and ff_hot, for the datasheet plot |
 | `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, and the spectrum plot at ff_hot |
 | `make cmfb-ref-step` | a 1 uA ibias step in the running macro at tt, ss_cold and ff_hot, for the stability of ota1's CMFB reference loop |
+| `make start-states` | a 10 us supply ramp from 0 V and a 1.5 FS input overload for 20 us, at tt and ff_hot_caphigh, with the settled common mode and the device stress of each |
 | `make plots` | the PNG plots in `doc/` from the last sign-off run, the swing record and the boost-corners runs |
 
 ## Pins
