@@ -74,11 +74,10 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=1e-6, help="seconds of power-up left out")
     parser.add_argument("netlists", nargs="*", help="deck and cell files for the stress figure")
     args = parser.parse_args(argv)
-    files = args.netlists or [os.path.join(args.dir, name) for name in ("cells.spice", "run.sp")]
     try:
         vectors = rawfile.read(os.path.join(args.dir, args.raw))
         lowest, highest, report = measure(vectors, args.prefix, args.start)
-        devices = netlist.devices("\n".join(open(path).read() for path in files), stress.THIN_OXIDE)
+        devices = stress.run_devices(args.dir, args.netlists)
         volts, path, pair = stress.worst(vectors, devices)
     except (OSError, rawfile.RawError, netlist.NetlistError, PostError) as error:
         print(f"boost_post: error: {error}", file=sys.stderr)

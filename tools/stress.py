@@ -19,6 +19,12 @@ def node_voltage(vectors, node, points):
     return rawfile.need(vectors, node)
 
 
+def run_devices(folder, netlists=()):
+    """1.8 V devices of the given netlists, read as one, or of a run folder's cells.spice and run.sp."""
+    paths = netlists or [os.path.join(folder, name) for name in ("cells.spice", "run.sp")]
+    return netlist.devices("\n".join(open(path).read() for path in paths), THIN_OXIDE)
+
+
 def worst(vectors, devices):
     """(volts, device path, pair of terminals) of the largest difference; raises on a node that was not saved."""
     if not devices:
@@ -43,10 +49,8 @@ def main(argv=None):
     parser.add_argument("netlists", nargs="*", help="deck and cell files, read as one netlist")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder, whose cells.spice and run.sp are the default netlist")
     args = parser.parse_args(argv)
-    netlists = args.netlists or [os.path.join(args.dir, name) for name in ("cells.spice", "run.sp")]
     try:
-        text = "\n".join(open(path).read() for path in netlists)
-        devices = netlist.devices(text, THIN_OXIDE)
+        devices = run_devices(args.dir, args.netlists)
         volts, path, pair = worst(rawfile.read(os.path.join(args.dir, args.raw)), devices)
     except (OSError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
