@@ -404,7 +404,9 @@ Stability of the CMFB reference loop shown by a bias step
 
   By that reading the loop is stable at the three corners, least damped at ff_hot. The post now takes the peak on
   the side to which vref moved, because the reference amplifier integrates the error into vref, and gives the
-  same figures from the same records. doc/records/cmfb_ref_step.txt holds the run of ``make cmfb-ref-step``.
+  figures above from the same records. ``make cmfb-ref-step`` on d77462f, with the reset and the tail capacitors
+  (doc/records/cmfb_ref_step.txt), gave peaks of 20.5, 32.8 and 20.5 mV, overshoots of 10.4, 2.9 and 19.6 % and
+  settling in 7, 5 and 6 clocks at tt, ss_cold and ff_hot, so the loop is stable at the three corners.
 
 OTA inputs dragged below ground from a rail start
   From rail = 1 the falling outputs carried x1p and x1n to -0.17 to -0.61 V through Ci1, and the next phase 2 put
