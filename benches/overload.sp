@@ -1,4 +1,4 @@
-* whole macro driven to 1.5 FS and released
+* whole macro driven to 1.5 FS for 20 us and released for 78 us
 .include ../cells/boostmod.spice
 .include harness.spice
 xdut vdd vss inp inn refp refn ibias clk test trim4 trim3 trim2 trim1 trim0 dout boostmod
@@ -20,27 +20,33 @@ iovn inn 0 pwl(0 0 2u 0 2.01u {0.25*overload_fs/1k} 22u {0.25*overload_fs/1k} 22
 .control
 set num_threads=1
 save all
-tran 10n 40u 0 10n
+tran 10n 100u 0 10n
 let out1 = (v(xdut.y1p) + v(xdut.y1n))/2
 let out2 = (v(xdut.y2p) + v(xdut.y2n))/2
 let diff1 = v(xdut.y1p) - v(xdut.y1n)
 let diff2 = v(xdut.y2p) - v(xdut.y2n)
 meas tran diff1_max max diff1 from=2u to=22u
 meas tran diff2_max max diff2 from=2u to=22u
-meas tran out1_cm_max max out1 from=2u to=40u
-meas tran out1_cm_min min out1 from=2u to=40u
-meas tran out2_cm_max max out2 from=2u to=40u
-meas tran out2_cm_min min out2 from=2u to=40u
-meas tran out1_cm avg out1 from=39.5u to=40u
-meas tran out2_cm avg out2 from=39.5u to=40u
-meas tran ones_after avg v(dout) from=30u to=40u
+meas tran out1_cm_max max out1 from=2u to=100u
+meas tran out1_cm_min min out1 from=2u to=100u
+meas tran out2_cm_max max out2 from=2u to=100u
+meas tran out2_cm_min min out2 from=2u to=100u
+meas tran out1_cm avg out1 from=99.5u to=100u
+meas tran out2_cm avg out2 from=99.5u to=100u
+meas tran ones_after avg v(dout) from=90u to=100u
+meas tran supply_level avg v(vdd) from=90u to=100u
+* y2 leaves the +/-0.5 V differential window for the last time
+meas tran y2_last_high when diff2=0.5 cross=last
+meas tran y2_last_low when diff2=-0.5 cross=last
 let out1_error = abs(out1_cm - 0.6)
 let out2_error = abs(out2_cm - 0.6)
 let cm_error_mv = 500*(out1_error + out2_error + abs(out1_error - out2_error))
-let density_after = 2*ones_after/{vdd} - 1
+let density_after = 2*ones_after/supply_level - 1
 print cm_error_mv
 print out1_cm_max out1_cm_min out2_cm_max out2_cm_min diff1_max diff2_max
 print density_after
+let y2_settled_us = (y2_last_high + y2_last_low + abs(y2_last_high - y2_last_low))/2*1e6 - 22
+print y2_settled_us
 write overload.raw
 quit
 .endc
