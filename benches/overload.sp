@@ -33,18 +33,14 @@ meas tran out2_cm_max max out2 from=2u to=100u
 meas tran out2_cm_min min out2 from=2u to=100u
 meas tran out1_cm avg out1 from=99.5u to=100u
 meas tran out2_cm avg out2 from=99.5u to=100u
-meas tran ones_after avg v(dout) from=90u to=100u
-meas tran supply_level avg v(vdd) from=90u to=100u
 * y2 leaves the +/-0.5 V differential window for the last time
 meas tran y2_last_high when diff2=0.5 cross=last
 meas tran y2_last_low when diff2=-0.5 cross=last
 let out1_error = abs(out1_cm - 0.6)
 let out2_error = abs(out2_cm - 0.6)
 let cm_error_mv = 500*(out1_error + out2_error + abs(out1_error - out2_error))
-let density_after = 2*ones_after/supply_level - 1
 print cm_error_mv
 print out1_cm_max out1_cm_min out2_cm_max out2_cm_min diff1_max diff2_max
-print density_after
 let y2_settled_us = (y2_last_high + y2_last_low + abs(y2_last_high - y2_last_low))/2*1e6 - 22
 print y2_settled_us
 write overload.raw

@@ -24,6 +24,11 @@ input pair at 0.3 V common mode, a 0.6 V output common mode and an SC CMFB. Its 
 sign-magnitude current trim, whose bits are pins. ota1 is the drawn block, and every figure below that involves it
 comes from its extracted layout. The other blocks are schematics with junction areas and estimated wire loads.
 
+A power-on reset holds both integrators for 2 to 3 us after a supply step, and until shortly after the end of a
+slower ramp. It shorts Ci1 and Ci2 and ties each OTA's CMFB node to its outputs, so no node is dragged below
+ground while the bias and the common-mode loops come up. dout is not valid until the reset has ended and the loop
+has settled.
+
 .. image:: ota1_layout.png
    :width: 60 %
 
@@ -347,6 +352,11 @@ The model was run for a tone near 1 kHz at each level, with the parameters of th
 
 .. image:: model_spectrum.png
    :width: 75 %
+
+Start-up and overload
+---------------------
+
+START_TABLE
 
 Trim procedure
 --------------

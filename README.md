@@ -24,6 +24,7 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
           ^   resonator (y2)   ^                 ^             d (DAC select)
           +--------------------|-----------------|-------------+
                          ibias -> bias (ib1, ib2)
+                         por -> rst (holds both integrators at power-up)
 ```
 
 ## Results
