@@ -291,7 +291,7 @@ SNDR against level
 ------------------
 
 The model was run for a tone near 1 kHz at each level, with the parameters of the model_sndr run at each corner
-(``make model-sweep``). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
+(``make model-sweep`` on a1e07db, noise counted from 30.5 Hz). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
 
 .. list-table::
    :header-rows: 1
@@ -302,53 +302,53 @@ The model was run for a tone near 1 kHz at each level, with the parameters of th
      - ss_cold (dB)
      - ff_hot (dB)
    * - -80
-     - 10.86
-     - 11.52
-     - 9.91
+     - 10.72
+     - 11.71
+     - 10.02
    * - -70
-     - 19.72
-     - 20.29
-     - 19.55
+     - 20.37
+     - 20.00
+     - 18.83
    * - -60
-     - 29.31
-     - 30.25
-     - 28.68
+     - 27.76
+     - 28.16
+     - 27.40
    * - -50
-     - 39.40
-     - 39.95
-     - 38.79
+     - 39.61
+     - 39.94
+     - 38.84
    * - -40
-     - 50.07
-     - 50.75
-     - 49.27
+     - 50.23
+     - 50.87
+     - 47.22
    * - -30
-     - 59.86
-     - 60.12
-     - 59.25
+     - 59.56
+     - 60.29
+     - 58.92
    * - -20
-     - 69.96
-     - 70.09
-     - 69.13
+     - 69.54
+     - 70.81
+     - 68.93
    * - -10
-     - 79.93
-     - 80.24
-     - 79.29
+     - 79.53
+     - 78.00
+     - 78.63
    * - -6
-     - 82.63
-     - 83.37
-     - 82.64
+     - 82.61
+     - 83.59
+     - 82.26
    * - -3
-     - 85.04
-     - 86.17
-     - 85.37
+     - 84.19
+     - 84.16
+     - 83.74
    * - -1
-     - 81.00
-     - 80.87
-     - 81.07
+     - 80.90
+     - 81.69
+     - 80.46
    * - 0
-     - 48.50
-     - 48.62
-     - 48.45
+     - 48.59
+     - 48.80
+     - 48.26
 
 .. image:: model_spectrum.png
    :width: 75 %
