@@ -553,3 +553,9 @@ Trim DAC open-loop symmetry restored
   In the open-loop case of tests/test_trim_dac.py the full codes moved the load current by -0.227 and +0.212 uA.
   With the half units on their own bank they move it by -0.1745 and +0.1748 uA, so the test is no longer an
   expected failure.
+
+Records made on the previous drawing
+  signoff sim extracts ota1 from build/layout/ota1.gds, which only ``make layout`` writes. Records started after the
+  trim change was merged but before the layout was redrawn simulated the previous trim DAC, and trim-direction gave
+  the old 10.576 mV range. Those runs were stopped or thrown away, and the records were made again after
+  ``make layout``.
