@@ -356,7 +356,42 @@ The model was run for a tone near 1 kHz at each level, with the parameters of th
 Start-up and overload
 ---------------------
 
-START_TABLE
+``make start-states`` (doc/records/start_states.txt, on c72df3c, ota1 extracted, other blocks schematic) ramps the
+supply from 0 V over 10 us with the references, bias and clock present, and drives the input to 1.5 FS for 20 us
+before releasing it. The ramp ends in the same state as a start from either rail (cmfb_start). The overload drives
+the integrators apart, not to a common-mode rail, and the common mode stays within 0.41 to 0.65 V throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - Corner
+     - Supply ramp, 10 us
+     - Overload, 1.5 FS for 20 us
+   * - End of reset after the ramp starts
+     - tt / ff_hot_caphigh
+     - 10.17 / 8.92 us
+     -
+   * - Largest integrator difference
+     - tt / ff_hot_caphigh
+     -
+     - y1 1.04 / 1.05 V, y2 1.19 / 1.26 V
+   * - y2 back inside the switch window for good, after release
+     - tt / ff_hot_caphigh
+     -
+     - 47.8 / 63.3 us (96 / 127 clocks)
+   * - Output common-mode error at the end
+     - tt / ff_hot_caphigh
+     - 3.23 / 6.17 mV (30 us)
+     - 3.96 / 11.67 mV (100 us)
+   * - Largest voltage on a 1.8 V device
+     - tt / ff_hot_caphigh
+     - 1.760 / 1.868 V
+     - 1.782 / 1.911 V
+
+After an overload the loop swings at a low frequency and the swing dies out over about 100 clocks. Words decimated
+from the first 130 clocks after an overload should be discarded.
 
 Trim procedure
 --------------

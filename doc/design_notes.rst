@@ -559,3 +559,14 @@ Records made on the previous drawing
   trim change was merged but before the layout was redrawn simulated the previous trim DAC, and trim-direction gave
   the old 10.576 mV range. Those runs were stopped or thrown away, and the records were made again after
   ``make layout``.
+
+Supply ramp and overload do not reach the rail start
+  ``make start-states`` on c72df3c (doc/records/start_states.txt) answers whether other starts reach the state that
+  the reset covers. A 10 us supply ramp from 0 V holds the reset until 10.2 us at tt and 8.9 us at ff_hot_caphigh,
+  and ends with the output common mode within 3.2 and 6.2 mV of 0.60 V, as cmfb_start does, with at most 1.868 V on
+  a 1.8 V device. A 1.5 FS overload for 20 us saturates both integrators differentially (y2 up to 1.26 V apart),
+  while the output common mode of each OTA stays within 0.41 to 0.65 V. So an overload never reaches the
+  common-mode rail state, and the reset is not needed for it. The worst device sees 1.911 V at ff_hot_caphigh
+  (xs_tip of sc2, drain to gate). After release the loop rings at a low frequency for 96 clocks at tt and 127 at
+  ff_hot_caphigh before y2 stays inside the switch window. An earlier form of the bench averaged dout over time as a
+  density, which it is not, and that figure was dropped.
