@@ -390,8 +390,8 @@ the integrators apart, not to a common-mode rail, and the common mode stays with
      - 1.760 / 1.868 V
      - 1.782 / 1.911 V
 
-After an overload the loop swings at a low frequency and the swing dies out over about 100 clocks. Words decimated
-from the first 130 clocks after an overload should be discarded.
+After an overload the loop swings at a low frequency and the swing dies out over about 100 clocks. Output
+from the first 130 clocks after an overload should be discarded by the user's filter.
 
 Trim procedure
 --------------
