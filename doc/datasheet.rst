@@ -291,7 +291,7 @@ SNDR against level
 ------------------
 
 The model was run for a tone near 1 kHz at each level, with the parameters of the model_sndr run at each corner
-(``make model-sweep`` on a1e07db, noise counted from 30.5 Hz). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
+(``make model-sweep`` on c72df3c, noise counted from 30.5 Hz). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
 
 .. list-table::
    :header-rows: 1
@@ -302,53 +302,53 @@ The model was run for a tone near 1 kHz at each level, with the parameters of th
      - ss_cold (dB)
      - ff_hot (dB)
    * - -80
-     - 10.72
-     - 11.71
-     - 10.02
+     - 10.93
+     - 11.64
+     - 10.36
    * - -70
-     - 20.37
-     - 20.00
-     - 18.83
+     - 19.24
+     - 20.44
+     - 19.44
    * - -60
-     - 27.76
-     - 28.16
-     - 27.40
+     - 29.63
+     - 29.72
+     - 28.32
    * - -50
-     - 39.61
-     - 39.94
-     - 38.84
+     - 39.63
+     - 40.12
+     - 38.94
    * - -40
-     - 50.23
-     - 50.87
-     - 47.22
+     - 47.40
+     - 50.51
+     - 48.90
    * - -30
-     - 59.56
-     - 60.29
-     - 58.92
+     - 59.94
+     - 60.43
+     - 58.90
    * - -20
-     - 69.54
-     - 70.81
-     - 68.93
+     - 69.74
+     - 66.41
+     - 69.04
    * - -10
-     - 79.53
-     - 78.00
-     - 78.63
+     - 79.60
+     - 80.04
+     - 78.81
    * - -6
-     - 82.61
-     - 83.59
-     - 82.26
+     - 83.07
+     - 84.15
+     - 82.02
    * - -3
-     - 84.19
-     - 84.16
-     - 83.74
+     - 84.38
+     - 84.60
+     - 83.28
    * - -1
-     - 80.90
-     - 81.69
-     - 80.46
+     - 81.20
+     - 81.39
+     - 81.58
    * - 0
-     - 48.59
-     - 48.80
-     - 48.26
+     - 48.52
+     - 48.48
+     - 48.16
 
 .. image:: model_spectrum.png
    :width: 75 %
