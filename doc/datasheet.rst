@@ -401,8 +401,8 @@ references:
 
 - The engine asserts test, which opens the input switches and ties both sampling capacitors' bottom plates to
   0.50 V, so the modulator converts its own input offset.
-- For every step it counts the ones in dout over 32768 clocks. One trim step (0.70 mV at tt) moves the count by
-  about 23.
+- For every step it counts the ones in dout over 32768 clocks. One trim step (0.63 mV at tt) moves the count by
+  about 21.
 - At code 0 the sign of the offset is taken. More ones than half the clocks means a positive offset, which
   trim[4] = 1 corrects.
 - trim[3:0] is searched from the MSB. A bit is kept when the offset still has the sign found at code 0.
@@ -411,7 +411,8 @@ references:
 
 This is seven counts, about 115 ms at 2 MHz. trim[4] = 1 lowers the count of ones and acts as if the magnitude times
 the step were subtracted from (inp - inn). In test mode at tt, code +15 with trim[4] = 0 gave a weighted density of
-+0.0216 against +0.0212 from the 10.58 mV range that ota1_offset measures at tt (``make trim-direction``).
++0.0197 against +0.0190 from the 9.51 mV range that ota1_offset measures at tt (``make trim-direction`` on
+c72df3c).
 ota1_offset runs the same search at the operating point, and it makes every trim figure in this datasheet. The
 engine's own bench, reset test and flow are in the performance table above.
 
@@ -453,8 +454,8 @@ a standard deviation of 0.77 mV before trim, against the 1.2 mV that the design 
 seeds at every corner, and sample 9 is the worst before trim at all three.
 
 Production trims at 27 C only, so we held the code fused at 27 C across the temperature range on the worst sample
-at tt (``make trim-drift``, recorded in doc/records). Sample 9 has the largest untrimmed offset of the 20, and the
-search fuses code -2 (trim[4] = 1, magnitude 2):
+at tt (``make trim-drift`` on c72df3c, recorded in doc/records). Sample 6 has the largest untrimmed offset of the
+20, and the search fuses code +2 (trim[4] = 0, magnitude 2):
 
 .. list-table::
    :header-rows: 1
@@ -463,25 +464,24 @@ search fuses code -2 (trim[4] = 1, magnitude 2):
    * - Temperature
      - Offset before trim
      - Step
-     - Residual with code -2 held
+     - Residual with code +2 held
      - Residual, code chosen there
    * - 0 C
-     - +1.872 mV
-     - 0.687 mV
-     - +0.383 mV
-     - -0.324 mV (code -3)
+     - -1.231 mV
+     - 0.583 mV
+     - -0.014 mV
+     - -0.014 mV (code +2)
    * - 27 C
-     - +1.867 mV
-     - 0.707 mV
-     - +0.341 mV
-     - +0.341 mV (code -2)
+     - -1.229 mV
+     - 0.616 mV
+     - +0.053 mV
+     - +0.053 mV (code +2)
    * - 70 C
-     - +1.864 mV
-     - 0.736 mV
-     - +0.285 mV
-     - +0.285 mV (code -2)
+     - -1.231 mV
+     - 0.661 mV
+     - +0.139 mV
+     - +0.139 mV (code +2)
 
-The step grows by 7 % from 0 C to 70 C, less than absolute temperature alone would give, and the residual with the
-fused code stays within 0.5 mV at both ends on this sample. Only one sample was run at the ends, so this is not a
-statistical bound. Note that the specification's 0.5 mV row holds the code chosen at each corner, which the
-mismatch rows above judge.
+The step grows by 13 % from 0 C to 70 C, and the residual with the fused code stays within 0.5 mV at both ends on
+this sample. Only one sample was run at the ends, so this is not a statistical bound. Note that the specification's
+0.5 mV row holds the code chosen at each corner, which the mismatch rows above judge.
