@@ -164,7 +164,7 @@ tools/ota1_offset.py makes the same search on the transistors at the operating p
 | done | output | high from the end of the search until the next reset |
 
 trim_logic (tools/trim_logic.py) runs the self-checking testbench tb/trim_bench.sv around the engine and the model
-for 16 named offsets from -12 to +12 mV (tests/cases/trim_logic.toml, with the model parameters of a tt block
+for 18 named offsets from -12 to +12 mV (tests/cases/trim_logic.toml, with the model parameters of a tt block
 run), and the Icarus reset test tb/trim_reset.sv. A case fails when its residual exceeds half a step plus the count
 noise (113 uV of integrator 1 change over a count and four standard deviations of the averaged noise). trim_flow
 (tools/trim_flow.py) runs the kit's stock OpenROAD flow for sky130hd from flow/trim_engine/ with a 500 ns clock,
