@@ -11,7 +11,9 @@ import netlist
 import spicerun
 
 PERIOD = 500e-9
-SETTLE_CLOCKS = 16
+# At ss_cold, with the tail-fed trim bank, 16 clocks left the output common mode 10.3 mV low at the held point,
+# because the CMFB reference amplifier was still moving. 24 clocks leave it 5.4 mV low.
+SETTLE_CLOCKS = 24
 DIFFERENCE_BOUND = 0.010
 HELD = ["x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "xota1.vref"] + macro_netlist.GATES
 

@@ -31,39 +31,44 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
 
 The first OTA (ota1 with its SC CMFB and trim DAC) is drawn in Magic and every macro bench simulates its extracted
 netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Unless a
-row says otherwise, the figures come from `.ci/run` on a clean clone of commit 3123d1c (2026-12-24, the sign-off
-run of `make test`), which ended SIGNOFF PASS for boostmod and for ota1. Every row of the specification is met
-there except the stretch SNDR figure, which gates nothing.
+row says otherwise, the figures come from `.ci/run` on a clean clone of commit c72df3c (2026-12-24), which ended
+SIGNOFF PASS for ota1 and SIGNOFF FAIL for boostmod. Three rows gave no value at ss_cold: int1_loop and
+ota1_noise settled 16 clocks before their operating point, and the output common mode there was 0.5897 V, outside
+their 10 mV check. The loop benches now settle 24 clocks, with which int1_loop, int2_loop and ota1_noise were run at
+ss_cold alone (0.5946 V), but the whole CI has not been run again. Every other row is met in that run except the
+stretch SNDR figure, which gates nothing.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| density_error_tt | at most 1 % FS | 0.2404 % FS (3 values from 0 to 0.2404) | tt vin_fs=0.5 | ota1 extracted | modulator_dc |
-| density_error | at most 2 % FS | 0.2404 % FS (9 values from 0 to 0.2404) | tt vin_fs=0.5 | ota1 extracted | modulator_dc |
-| power | at most 380 uW | 159.26 uW (3 values from 159.13 to 159.26) | tt vin_fs=0.0 | ota1 extracted | modulator_dc |
-| model_agreement | at most 0.5 % FS | 0.2885 % FS (9 values from 0 to 0.2885) | tt vin_fs=0.5 | model against ota1 extracted | modulator_dc |
-| vboost_min | at least 1.6 V | 1.6242 V (5 values from 1.6242 to 1.8434) | ss_cold_caplow | ota1 extracted | boost |
-| vboost_max | at most 1.9 V | 1.8739 V (5 values from 1.6902 to 1.8739) | ff_hot_caphigh | ota1 extracted | boost |
-| device_stress | at most 1.95 V | 1.8776 V (5 values from 1.6902 to 1.8776) | ff_hot_caphigh | ota1 extracted | boost |
-| trim_residual | at most 0.5 mV | 0.4424 mV, 40 of 40 samples measured (from 0.001) | ff_hot sample 18 | ota1 extracted | ota1_offset |
-| offset_untrimmed | at most 7.5 mV | 1.8727 mV, 40 of 40 samples measured (from 0.0401) | ff_hot sample 9 | ota1 extracted | ota1_offset |
-| trim_range | at least 7.5 mV | 7.8259 mV, 40 of 40 samples measured (up to 13.188) | ss_cold sample 13 | ota1 extracted | ota1_offset |
-| ota1_noise | at most 10 uV rms | 3.52 uV rms (3 values from 3.013 to 3.52) | ff_hot | ota1 extracted | ota1_noise |
-| int1_phase_margin | at least 55 deg | 66.2 deg (3 values from 66.2 to 71.87) | tt | ota1 extracted | int1_loop |
-| int1_cm_phase_margin | at least 55 deg | 74.97 deg (3 values from 74.97 to 101.86) | ff_hot | ota1 extracted | int1_loop |
-| int2_phase_margin | at least 55 deg | 80.51 deg (3 values from 80.51 to 86.23) | ff_hot | ota1 extracted | int2_loop |
-| int2_cm_phase_margin | at least 55 deg | 99.15 deg (3 values from 99.15 to 103.51) | ff_hot | ota1 extracted | int2_loop |
-| cmfb_startup | at most 30 mV | 6.724 mV (6 values from 2.0049 to 6.724) | ff_hot rail=1 | ota1 extracted | cmfb_start |
-| input_cm_startup | at most 30 mV | 9.5993 mV (6 values from 2.0891 to 9.5993) | ss_cold rail=1 | ota1 extracted | cmfb_start |
-| sndr | at least 80 dB | 82.63 dB (82.63 tt, 83.37 ss_cold, 82.64 ff_hot) | tt | model, parameters from ota1 extracted | model_sndr |
-| sndr_stretch (stretch) | at least 84 dB | 82.63 dB, missed | tt | model | model_sndr |
-| trim_bench | 0 failures | 0 of 16 cases | tt | RTL and model | trim_logic |
-| trim_reset | 0 unknown outputs | 0 | tt | RTL in Icarus | trim_logic |
+| density_error_tt | at most 1 % FS | 0.1923 % FS (3 values from 0 to 0.1923) | tt vin_fs=-0.5 | ota1 extracted | modulator_dc |
+| density_error | at most 2 % FS | 0.2404 % FS (9 values from 0 to 0.2404) | ff_hot vin_fs=0.5 | ota1 extracted | modulator_dc |
+| power | at most 380 uW | 166.58 uW (3 values from 166.44 to 166.58) | tt vin_fs=0.0 | ota1 extracted | modulator_dc |
+| model_agreement | at most 0.5 % FS | 0.2404 % FS (9 values from 0 to 0.2404) | tt vin_fs=0.5 | model against ota1 extracted | modulator_dc |
+| vboost_min | at least 1.6 V | 1.6341 V (5 values from 1.6341 to 1.844) | ss_cold_caplow | ota1 extracted | boost |
+| vboost_max | at most 1.9 V | 1.8723 V (5 values from 1.693 to 1.8723) | ff_hot_caphigh | ota1 extracted | boost |
+| device_stress | at most 1.95 V | 1.8727 V (5 values from 1.693 to 1.8727) | ff_hot_caphigh | ota1 extracted | boost |
+| trim_residual | at most 0.5 mV | 0.372 mV (40 values from 0.0119 to 0.372) | ff_hot sample 11 | ota1 extracted | ota1_offset |
+| offset_untrimmed | at most 7.5 mV | 1.2394 mV (40 values from 0.0463 to 1.2394) | ff_hot sample 6 | ota1 extracted | ota1_offset |
+| trim_range | at least 7.5 mV | 8.3037 mV (40 values from 8.3037 to 10.857) | ss_cold sample 19 | ota1 extracted | ota1_offset |
+| ota1_noise | at most 10 uV rms | 3.502 uV rms at ff_hot, 3.114 at tt; no value at ss_cold (operating point 0.5897 V, see above), 3.023 with 24 settling clocks | ff_hot | ota1 extracted | ota1_noise |
+| int1_phase_margin | at least 55 deg | 68.36 deg at tt, 72.21 at ff_hot; no value at ss_cold, 67.82 with 24 settling clocks | tt | ota1 extracted | int1_loop |
+| int2_phase_margin | at least 55 deg | 80.49 deg (3 values from 80.49 to 86.2) | ff_hot | ota1 extracted | int2_loop |
+| int1_cm_phase_margin | at least 55 deg | 75.78 deg at ff_hot, 82.02 at tt; no value at ss_cold | ff_hot | ota1 extracted | int1_loop |
+| int2_cm_phase_margin | at least 55 deg | 99.11 deg (3 values from 99.11 to 103.46) | ff_hot | ota1 extracted | int2_loop |
+| cmfb_startup | at most 30 mV | 6.3171 mV (6 values from 2.5005 to 6.3171) | ff_hot rail=0 | ota1 extracted | cmfb_start |
+| device_stress_startup | at most 1.95 V | 1.9044 V (8 values from 1.706 to 1.9044) | ff_hot_caphigh rail=0 | ota1 extracted | cmfb_start |
+| sndr | at least 80 dB | 82.02 dB (3 values from 82.02 to 84.15) | ff_hot | model, parameters from ota1 extracted | model_sndr |
+| sndr_stretch (stretch) | at least 84 dB | 82.02 dB at ff_hot, missed (84.15 at ss_cold) | ff_hot | model | model_sndr |
+| trim_bench | at most 0 checks | 0 checks | tt | RTL and model | trim_logic |
+| trim_reset | at most 0 outputs | 0 outputs | tt | RTL in Icarus | trim_logic |
 | trim_route | 0 violations | 0 | | OpenROAD flow, sky130hd | trim_flow |
-| trim_setup | at least 0 ns | 212.63 ns | slow Liberty | OpenROAD flow, sky130hd | trim_flow |
-| trim_hold | at least 0 ns | 0.25 ns | fast Liberty | OpenROAD flow, sky130hd | trim_flow |
+| trim_setup | at least 0 ns | 212.63 ns | tt | OpenROAD flow, sky130hd | trim_flow |
+| trim_hold | at least 0 ns | 0.25 ns | tt | OpenROAD flow, sky130hd | trim_flow |
+| input_cm_startup | at most 30 mV | 5.800386 mV (6 values from 1.4356 to 5.8004) | ff_hot rail=0 | ota1 extracted | cmfb_start |
 | ota1_noise_extracted (ota1.toml) | at most 10 uV rms | 3.3532 uV rms (3.1595 tt, 3.064 ss_cold, 3.3532 ff_hot), from run noise, not the sign-off run | ff_hot | extracted | ota1_alone |
 
-The planted faults were all caught in the same run: the thin-oxide doubler by device_stress, the Cs1 unit-width
+The three planted faults of boostmod were all caught in the same run (their figures were not read again), as in
+the sign-off run of 3123d1c: the thin-oxide doubler by device_stress, the Cs1 unit-width
 typo by sndr (67.41 to 68.16 dB), the trim engine's swapped keep decision by trim_bench, and the pair's n-well on
 the tail by ota1's LVS. The 84 dB stretch figure is out of reach with 2 pF sampling capacitors, because kT/C and
 quantization alone take 1.06e-10 V2 of the 1.24e-10 V2 that it allows at typical, by the noise budget of the plan.
@@ -75,14 +80,20 @@ mode and difference, and the solution starts from every node's settled state. Ea
 refuses an operating point more than 10 mV from the settled output common mode or difference.
 
 The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match, 2.90 pF of extracted wiring, 50,278 um2, and the planted
+KLayout deck and in Magic's full rules, an LVS match, 58,031 um2 (wiring from the sign-off run of 3123d1c, before the trim bank), and the planted
 layout fault caught by LVS.
 
-The whole `.ci/run` took 3730 s (62 minutes) on 8 cores with nothing else running, within the 120-minute limit
-but over the 30-minute aim. The nine modulator_dc runs hold it up: with eight in parallel each took 1,360 to 1,594
-CPU-s (the longest at tt, 0 FS), about 12 % of it for the breakpoints that resolve the comparator's decisions (see
-below) and about 60 s for the block runs of the model, so the bench's time-out is 45 minutes. The boostmod
-configuration's rows took 3249 s and its three faults 376 s.
+## CPU of make test
+
+`make test` at f51aa3c took 9,079 s user and 66 s sys (9,145 CPU-s) on two of this machine's eight cores, pinned
+with taskset, measured with `/usr/bin/time -v` earlier on the same day (that run ended with exit status 2,
+because its copy of the lock lacked the device_stress_startup row, but every bench ran). The clean-clone `.ci/run`
+of c72df3c, with an empty HOME, took 10,154 s user and 93 s sys (10,247 CPU-s, 12 % more) in 1 h 40 min. It was
+pinned to two cores for its first 70 minutes, which other work shared for part of that time, and then allowed all
+eight, although signoff kept the two jobs that it had chosen at the start. The CPU grew because cmfb_start now
+saves every node for its stress figure and the trim bank, the reset switches and the tail capacitors add devices
+to every macro bench. It is not halved, so the item stays on the pending list. A machine with two cores would need
+about 90 minutes at this CPU, within CI's 120 minutes but with little to spare.
 
 Magic extracts every finger of ota1 as its own device (336 instances, 16 of them dummies with every terminal on
 vss), and ngspice evaluates each one. Benches without mismatch (modulator_dc with its block runs, ota1_noise and
@@ -103,8 +114,17 @@ In a 20-clock run of the same deck at tt, the reduced netlist took 44 s against 
 points and 23552 iterations and the integrator outputs within 0.1 uV. modulator_dc's 160 clocks saved less (386.7
 against 526.0 CPU-s of transient), measured while other workers loaded the machine. The power moved by one count of
 its last digit, because the merged sums round differently and the step control took 4 fewer of 34,440 time points.
-This is about 26 % of modulator_dc and 20 % of the loop and noise benches, so we estimate `make test` at about 8,300
-of its 10,000 CPU-s (modulator_dc 5,700 to 4,200, the nine loop and noise runs about 500 to 400), short of half.
+This is about 26 % of modulator_dc and 20 % of the loop and noise benches.
+
+Further cuts were measured on a branch at 5a21eb4, each against an export of that commit at the same corner (runs
+under build/cpu3 of that branch), and are not merged. A 20-clock settle of ota1_offset, instead of 30, took 1,128
+CPU-s for its 40 samples against 1,620, with one range moving by 0.4 uV. cmfb_start and the boost bench as command
+benches on the reduced netlist took 26 to 29 % and 30 to 40 % less, with the stress figures equal and the
+common-mode figures moving by at most 0.11 mV, within their error against a reltol 1e-4 run. Changes to
+modulator_dc's step control were dropped: a 20 ns maximum step moved the density from 0.50240 to 0.50096 and
+doubled y1_diff_settle_mv, 50 ns gave 15 wrong decisions at tt, trapezoidal integration moved the power away from
+the reltol 1e-4 reference (159.53 against 159.04 uW at tt), and a shorter latch window left the regeneration of some
+clocks outside it. With the branch, `make test` would be about 6,800 CPU-s by estimate, still short of half.
 
 modulator_dc also counts the comparator decisions that disagree with the sign of y2 by more than 0.1 mV. In the
 earlier sign-off run of deefc28 there were 23 to 37 of 128 at ff_hot, with y2 up to 31.7 mV, because the
