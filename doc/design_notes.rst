@@ -570,3 +570,11 @@ Supply ramp and overload do not reach the rail start
   (xs_tip of sc2, drain to gate). After release the loop rings at a low frequency for 96 clocks at tt and 127 at
   ff_hot_caphigh before y2 stays inside the switch window. An earlier form of the bench averaged dout over time as a
   density, which it is not, and that figure was dropped.
+
+Loop benches read before the reference amplifier settled
+  The clean-clone CI run of c72df3c gave no int1_loop or ota1_noise figure at ss_cold, because the output common
+  mode at the held point was 0.5897 V, 10.3 mV from 0.60 V, after 16 settling clocks. With the tail-fed trim bank
+  the CMFB reference amplifier starts further from its settled level, and at ss_cold it is slowest. The benches now
+  settle 24 clocks. int1_loop at ss_cold then gave 0.5946 V and pm_deg 67.82 (32 clocks: 0.5960 V, 67.88), int2_loop
+  86.27 and 103.05 degrees and ota1_noise 3.023 uV, each run alone from a clone of main. The whole CI has not been
+  run with 24 clocks.

@@ -80,7 +80,7 @@ mode and difference, and the solution starts from every node's settled state. Ea
 refuses an operating point more than 10 mV from the settled output common mode or difference.
 
 The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI run: zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match, 58,031 um2 (wiring from the sign-off run of 3123d1c, before the trim bank), and the planted
+KLayout deck and in Magic's full rules, an LVS match, 58,031 um2 and the planted
 layout fault caught by LVS.
 
 ## CPU of make test
