@@ -27,8 +27,8 @@ xl1bb xqp mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 
 * FIRST-STAGE COMMON MODE
 * PMOS with its gate on vss and its well on mid. An NMOS with its gate on vdd was tried and
 * went almost open at ss_cold, which left the first-stage common mode floating for microseconds.
-xr1 mid vss xp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 Mohm at ff_hot
-xr2 mid vss xn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1 mid vss xp mid sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 0.5 Mohm at ff_hot; at 0.42 um the local loop rang near 90 kHz at ss_cold
+xr2 mid vss xn mid sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcf1 xp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; keeps the local loop fast
 xcf2 xn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

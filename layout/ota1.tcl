@@ -5,7 +5,7 @@ set stage2 {w 1.5 l 1.5 m5 18 w6 13.5}
 set mirror {w 10 l 2 tail 10 bias 2 ref 2 wout 9 out 12}
 set nulling {w 3 l 0.5}
 set miller {w 22 units 4}              ;# 4 x 22 um squares make each 44 um Cc
-set cmsplit {w 0.42 l 1 cap 10}
+set cmsplit {w 0.84 l 1 cap 10}
 set trim {w 0.84 l 7.5 bank {6 6 7} div_w 4 div_l 4 sw_w 0.42 sw_l 0.35 side_w 0.84 inv_nw 0.42 inv_pw 0.84 inv_l 0.15}
 set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5 tail 7}
 set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
