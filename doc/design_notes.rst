@@ -578,3 +578,19 @@ Loop benches read before the reference amplifier settled
   settle 24 clocks. int1_loop at ss_cold then gave 0.5946 V and pm_deg 67.82 (32 clocks: 0.5960 V, 67.88), int2_loop
   86.27 and 103.05 degrees and ota1_noise 3.023 uV, each run alone from a clone of main. The whole CI has not been
   run with 24 clocks.
+
+First-stage common-mode loop of ota1 rang at ss_cold
+  The clean-clone CI run of d2cef43 (8 cores, 33 min) gave no int1_cm_phase_margin at ss_cold: with 24 settling
+  clocks the held point was accepted (0.5946 V), and the common-mode loop gain then led its start by 287 degrees
+  before unity gain. The broken loop held a complex pole pair near 90 kHz in the right half plane, and its gain
+  peaked at 107 there. The same pair was in the left half plane in the sign-off run of f51aa3c (peak 113 at
+  89 kHz, a phase drop of about 120 degrees), so the loop read 101.86 degrees then: it was never well damped.
+  Replaying the AC part of the bench with one change at a time to the extracted netlist found the cause in the
+  first stage's own common-mode loop: the two PMOS resistors from xp and xn to mid (0.42/1, gate on vss) are tens
+  of megohms at ss_cold, and with the 10 x 10 um feed-forward capacitors and the load gates on mid the local loop
+  has a zero and a slow pole near 80 kHz. Larger feed-forward capacitors made the peak worse (157), smaller ones
+  (7 x 7 and 5 x 5 um) left it. Resistors twice as wide removed it: int1_loop at ss_cold, run alone on the redrawn
+  ota1 (build/cmloop_fix), gives pm_deg 69.03 and cm_pm_deg 87.57. In the AC replays the wider resistors lower the
+  differential loop gain at 1 kHz from 909 to 745 at ss_cold, 708 to 543 at tt and 430 to 343 at ff_hot, and raise
+  the differential margin by 1.2 to 2.7 degrees. Four times as wide also removed the peak but took the 1 kHz loop
+  gain down to 240 at ff_hot, so twice was kept. ota1 passes its own DRC and LVS with them (58,134 um2).
