@@ -10,7 +10,9 @@ import netlist
 import spicerun
 
 PERIOD = 500e-9
-SETTLE_CLOCKS = 30
+# 20 clocks bring the output common mode to its settled level: samples 1 to 6 at ss_cold and ff_hot gave the same
+# residual, untrimmed offset and range to the printed digit as with 30, for 29 % less CPU.
+SETTLE_CLOCKS = 20
 KEEP = ["xclock", "xboost_g1", "xboost_g2", "xballast_g1", "xballast_g2", "xbias", "xcmref", "xota1"]
 HELD = ["cmc1", "g1", "g2"]
 SERVO_GAIN = {"settle": 0.1, "measure": 30, "range": 1}
