@@ -594,3 +594,19 @@ First-stage common-mode loop of ota1 rang at ss_cold
   differential loop gain at 1 kHz from 909 to 745 at ss_cold, 708 to 543 at tt and 430 to 343 at ff_hot, and raise
   the differential margin by 1.2 to 2.7 degrees. Four times as wide also removed the peak but took the 1 kHz loop
   gain down to 240 at ff_hot, so twice was kept. ota1 passes its own DRC and LVS with them (58,134 um2).
+
+modulator_dc step-control cuts tried again
+  Half of the CPU of ``make test`` is the nine modulator_dc runs. The whole macro has about 820 transistors, 520
+  of them in the eight boost drivers, and each run takes about 190,000 Newton iterations over 34,500 time points.
+  About 77 of the 217 points of each clock fall in the 3 ns breakpoint window of the latch. Two changes were run on
+  clones of 3dd4ecc at +0.5 FS, tt and ff_hot, against the unchanged bench in the same batch of eight runs:
+
+  - no breakpoints and chgtol 1e-15, so that the latch's own charge limits the step: 43,082 points, 11,628
+    rejected steps and 232,230 iterations at tt, against 34,503, 3,532 and 190,369, so more work, not less;
+  - a window from 0.5 ns before to 1.2 ns after the rise of lclk, in place of 1 ns and 2 ns: 29,958 points and
+    176,974 iterations at tt, 13 % and 7 % fewer, with no wrong decision, but the density moved by one late bit
+    at both corners (0.0962 to 0.2404 % FS at tt, 0.2404 to 0.1442 at ff_hot).
+
+  The bitstream follows the numerical error of the transient at this level, so any change of the step control
+  moves a bit somewhere in the 128 counted clocks, and neither change was kept. The remaining lever is the device
+  count of the boost driver.
