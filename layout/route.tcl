@@ -52,10 +52,11 @@ proc device_cell {generator params} {
     set name [string map {. p} [join [list $generator {*}[dict values $params]] _]]
     set name [string map {sky130_fd_pr__ ""} $name]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        set parent [cellname list window]
         load $name
         box values 0 0 0 0
         sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
-        load ota1
+        load $parent
     }
     return $name
 }
@@ -258,6 +259,13 @@ proc finish {ports} {
     set trunk_nets {}
     foreach net [dict keys $count] {
         if {[dict get $count $net] > 1 || [lsearch -exact $ports $net] >= 0} { lappend trunk_nets $net }
+    }
+    # A script may set trunk_order to lead with those nets in that order, so that quiet nets separate the
+    # signal trunks. The other trunks follow in their own order.
+    global trunk_order
+    if {[info exists trunk_order]} {
+        set first [lmap net $trunk_order {expr {$net in $trunk_nets ? $net : [continue]}}]
+        set trunk_nets [concat $first [lmap net $trunk_nets {expr {$net in $first ? [continue] : $net}}]]
     }
     set x0 3.0
     set trunk_x [dict create]
