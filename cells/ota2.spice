@@ -85,22 +85,4 @@ xs2b rbp g2 cms vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xs2c rtn g2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2d rbn g2 cms vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-* Each MIM bottom plate is estimated at 3 % of its capacitor.
-cwop outp vss 20f
-cwon outn vss 20f
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwcms cms vss 5f
-cwref vref vss 5f
-cbccp outp vss 44.2f
-cbccn outn vss 44.2f
-cbcsp outp vss 3.1f
-cbcsn outn vss 3.1f
-cbcrp rbp vss 1.6f
-cbcrn rbn vss 1.6f
-cbcfp mid vss 3.1f
-cbcfn mid vss 3.1f
-cbcb vref vss 13.8f
-
 .ends ota2
