@@ -1,5 +1,5 @@
 CONFIG := signoff/boostmod.toml
-CONFIGS := $(CONFIG) signoff/ota1.toml
+CONFIGS := $(CONFIG) signoff/ota1.toml signoff/ota2.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
