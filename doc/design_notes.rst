@@ -594,3 +594,31 @@ First-stage common-mode loop of ota1 rang at ss_cold
   differential loop gain at 1 kHz from 909 to 745 at ss_cold, 708 to 543 at tt and 430 to 343 at ff_hot, and raise
   the differential margin by 1.2 to 2.7 degrees. Four times as wide also removed the peak but took the 1 kHz loop
   gain down to 240 at ff_hot, so twice was kept. ota1 passes its own DRC and LVS with them (58,134 um2).
+
+Drawn ota2 lost second-stage current with split bias fingers
+  The first cut of layout/ota2.tcl drew the 10 um bias and tail fingers of ota2 as 5 um halves, so the whole mirror
+  row had the width of the second-stage loads. LVS passed, because it merges parallel devices, but the kit model
+  gives a 5 um finger more current per micron than a 10 um one. The diode then set a lower gate drive, the loads
+  carried less than in the schematic, and ota2_alone at tt found the output common mode at 0.53 V with the CMFB
+  devices off. Every finger is now drawn at its schematic width (10 um bias and tail, 24 um input devices as single
+  fingers), and the extracted operating point matches the schematic (cmc 0.540 V at tt in both).
+
+ota2_alone settled in a second operating point
+  On the extracted netlist at ss_cold, the operating point of ota2_alone put the outputs at -0.12 V and the CMFB
+  hold source at 142 V, a solution that the linear servo allowed. Both servos are now B sources clamped inside
+  the supply (0.2 to 0.9 V on the CMFB node, 0.2 to 0.4 V on the input), and every corner reaches 0.600 V of
+  output common mode without a .nodeset.
+
+Device cells replaced the top cell in a second layout script
+  route.tcl returned to ota1 by name after drawing each device cell. Returning to the cell given by `cellname list
+  self` made the last generated device the top cell of ota2.gds, because after getcell that command names the
+  selected instance. The script now returns to `cellname list window`, and ota1.gds is unchanged apart from its
+  time stamps.
+
+Extraction took 11 degrees of ota2's phase margin
+  ota2_alone gave pm_deg 85.35 at tt on the schematic and 74.58 on the first extracted layout. Dropping the
+  extracted capacitors of one net at a time showed that the first-stage outputs (xp, xn) cost most of it, and
+  their trunks ran beside each other and xn beside outp for the full height of the cell. The trunks are now
+  ordered with bias, supply and common-mode nets between the signal nets (76.0), and the rows that touch xp and xn
+  are drawn first, which halves their trunks (76.99 at tt, 80.42 at ss_cold, 74.41 at ff_hot). The rest is mostly
+  capacitance from xp and xn to mid and vss (63 to 65 fF a side) at a high-impedance node.
