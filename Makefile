@@ -1,5 +1,5 @@
 CONFIG := signoff/boostmod.toml
-CONFIGS := $(CONFIG) signoff/ota1.toml
+CONFIGS := $(CONFIG) signoff/ota1.toml signoff/ota2.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
@@ -24,6 +24,7 @@ pending:
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota2.tcl
 
 # RECORDED RUNS, OUTSIDE CI
 swing:
