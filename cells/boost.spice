@@ -43,10 +43,6 @@ xpa vdd pump_b pump_a vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87
 xpb vdd pump_a pump_b vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide for low-supply refill
 xca pump_a clock_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ large against gate loads
 xcb pump_b clock_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ large against gate loads
-cwa clock_a vss 5f $ estimated wire load, MIM bottom plate
-cwb clock_b vss 5f $ estimated wire load, MIM bottom plate
-cwpa pump_a vss 1f $ estimated wire load
-cwpb pump_b vss 1f $ estimated wire load
 
 * RECHARGE
 xrc vdd pump_a top vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills top between phases
@@ -56,7 +52,6 @@ xrc vdd pump_a top vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * n-wells of the precharge gate drive in an idle driver as well as a running one.
 xma pump_max pump_b vdd pump_max sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ idle hold to vdd
 xmb pump_max vdd pump_b pump_max sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes pump high
-cwpm pump_max vss 2f $ estimated wire load
 
 * CLAMP AND PRECHARGE GATE DRIVE
 * The lvt PMOS gates are lifted from pump_b, so they sit above the boosted level during the lift. Between
@@ -68,8 +63,6 @@ xhn charge_gate window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as
 xhp charge_gate clock_a pump_b pump_max sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes window before lift
 xhq charge_gate clamp_gate top pump_max sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak hold between phases
 xkb pump_b clamp_gate vdd pump_b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds pump_b at vdd
-cwct clamp_gate vss 1f $ estimated wire load
-cwcg charge_gate vss 1f $ estimated wire load
 
 * CLAMP AND PRECHARGE
 * The recharge NMOS has almost no overdrive at ss and 1.14 V, so the lvt clamp sets top to exactly vdd and
@@ -85,8 +78,6 @@ xl2p lift_bar in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.
 xbn bottom lift_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gentle fall for clamp
 xbp bottom lift_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ lift within 0.5 ns
 xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ Cb, k = 0.453 at tt in the macro
-cwbot bottom vss 4f $ estimated wire load, MIM bottom plate
-cwtop top vss 6f $ estimated wire load, n-wells on top
 xe1n bottom_bar bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bottom sense delay
 xe1p bottom_bar bottom vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bottom sense delay
 xe2n bottom_delayed bottom_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bottom sense delay

@@ -13,11 +13,19 @@ array set device_name {
     nfet sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8_lvt
     pfet18 sky130_fd_pr__pfet_01v8
+    nfet5 sky130_fd_pr__nfet_g5v0d10v5
+    pfet5 sky130_fd_pr__pfet_g5v0d10v5
 }
 # With only a top gate contact the generators centre the diffusion this far below the origin, and the
 # contact this far above the diffusion's top edge.
-array set diff_shift {nfet 0.155 pfet 0.18 pfet18 0.18}
-array set gate_contact {nfet 0.275 pfet 0.32 pfet18 0.32}
+array set diff_shift {nfet 0.155 pfet 0.18 pfet18 0.18 nfet5 0.155 pfet5 0.18}
+array set gate_contact {nfet 0.275 pfet 0.32 pfet18 0.32 nfet5 0.275 pfet5 0.32}
+
+# Tap layers by type (contact, diffusion). A ring's n-well reaches past its tap centre lines by x and y, and
+# the next row starts the given gap above the ring. Thick-oxide n-taps need 0.33 um of well around them, and a
+# thick-oxide n-well 2 um of space to any other n-well.
+array set tap_layers {n {nsc nsd} p {psc psd} mvn {mvnsc mvnsd} mvp {mvpsc mvpsd}}
+array set ring_well {n {0.3 0.5 2.5} mvn {0.45 0.6 2.9}}
 
 proc snap5 {v} { expr {round($v * 200.0) / 200.0} }
 
@@ -52,10 +60,13 @@ proc device_cell {generator params} {
     set name [string map {. p} [join [list $generator {*}[dict values $params]] _]]
     set name [string map {sky130_fd_pr__ ""} $name]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        # With an instance selected, cellname names its cell rather than the edit cell.
+        select clear
+        set parent [cellname list self]
         load $name
         box values 0 0 0 0
         sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
-        load ota1
+        load $parent
     }
     return $name
 }
@@ -67,11 +78,10 @@ proc place {cell x y} {
 
 proc pitch_of {l} { expr {max($l, 0.185) + 0.29} }
 
-# Horizontal tap bar of type n or p, centred on y, with metal1 and vias up to a metal2 strap.
+# Horizontal tap bar of a type in tap_layers, centred on y, with metal1 and vias up to a metal2 strap.
 proc tap_bar {type x0 x1 y net} {
-    global straps
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
+    global straps tap_layers
+    lassign $tap_layers($type) contact diff
     rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
     rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
@@ -85,8 +95,8 @@ proc tap_bar {type x0 x1 y net} {
 
 # Vertical tap bar, for the sides of a ring.
 proc tap_column {type x y0 y1} {
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
+    global tap_layers
+    lassign $tap_layers($type) contact diff
     rect $diff [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
     rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.6}] [expr {$x + 0.085}] [expr {$y1 - 0.6}]
     rect li [expr {$x - 0.085}] [expr {$y0 + 0.04}] [expr {$x + 0.085}] [expr {$y1 - 0.04}]
@@ -192,8 +202,8 @@ proc row {strips well body} {
 
 # Tap ring around rows that were drawn without their own tap bars.
 proc ring {type first last net} {
-    global grid_y
-    set x0 [expr {[dict get $first x0] - 0.5}]
+    global grid_y ring_well
+    set x0 [expr {min([dict get $first x0], [dict get $last x0]) - 0.5}]
     set x1 [expr {[dict get $first x1] + 1.0}]
     foreach r [list $first $last] { set x1 [expr {max($x1, [dict get $r x1] + 1.0)}] }
     set y0 [dict get $first tap_y]
@@ -202,10 +212,12 @@ proc ring {type first last net} {
     tap_bar $type $x0 $x1 $y1 ""
     tap_column $type [expr {$x0 + 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
     tap_column $type [expr {$x1 - 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
-    if {$type eq "n"} {
-        rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.5}] [expr {$x1 + 0.3}] [expr {$y1 + 0.5}]
+    set gap 2.5
+    if {[info exists ring_well($type)]} {
+        lassign $ring_well($type) reach_x reach_y gap
+        rect nwell [expr {$x0 - $reach_x}] [expr {$y0 - $reach_y}] [expr {$x1 + $reach_x}] [expr {$y1 + $reach_y}]
     }
-    set grid_y [expr {max($grid_y, $y1 + 2.5)}]
+    set grid_y [expr {max($grid_y, $y1 + $gap)}]
 }
 
 # A row of MIM capacitors, each {side units top bottom}: a column of square units.
@@ -215,8 +227,9 @@ proc capacitors {caps} {
 }
 
 # The metal3 trunks stand right of the rows, one for each net that has more than one strap or is a port,
-# and the capacitors beyond them. Every strap and capacitor track runs to the trunk of its net.
-proc finish {ports} {
+# and the capacitors beyond them. Every strap and capacitor track runs to the trunk of its net. The nets in
+# near get the trunks closest to the rows.
+proc finish {ports {near {}}} {
     global straps cap_rows trunk_pitch track_pitch
 
     # CAPACITOR PLACES AND TRACKS
@@ -256,7 +269,8 @@ proc finish {ports} {
     foreach strap $straps { dict incr count [lindex $strap 0] }
     foreach tap $taps { dict incr count [lindex $tap 0] }
     set trunk_nets {}
-    foreach net [dict keys $count] {
+    foreach net [concat $near [dict keys $count]] {
+        if {[lsearch -exact $trunk_nets $net] >= 0} continue
         if {[dict get $count $net] > 1 || [lsearch -exact $ports $net] >= 0} { lappend trunk_nets $net }
     }
     set x0 3.0
