@@ -3,43 +3,47 @@ set pump_cap 9                         ;# xca and xcb, um square
 set boot_cap 5.5                       ;# xcboot
 
 source [file join [file dirname [info script]] route.tcl]
+set trunk_pitch 1.2                    ;# wider than ota1's, against coupling into the boosted nets
 
 cellname create boost
 load boost
 
 # OUTPUT STAGE AND DOUBLER
 # The thick-oxide NMOS share one p-tap guard ring on vss. The doubler is one strip on a shared vdd column,
-# so xpa and xpb mirror each other about it.
+# so xpa and xpb mirror each other about it. xon is four fingers of a quarter width.
 proc doubler_and_pull_down {} {
     set doubler [row [list [list nfet5 3 0.5 {pump_a vdd pump_b} {pump_b pump_a}] \
         [list nfet5 1 0.5 {vdd top} {pump_a}]] psub ring]
     set pull_down [row [list [list nfet5 1 0.5 {clamp_gate vss} {clock_a}] \
         [list nfet5 3 0.5 {charge_gate vss} {window}] \
-        [list nfet5 8 0.5 {g vss} {nmos_gate}]] psub ring]
+        [list nfet5 2 0.5 {vss g vss g vss} [lrepeat 4 nmos_gate]]] psub ring]
     ring mvp $doubler $pull_down vss
 }
 
-# Each thick-oxide PMOS well has its own n-tap ring on its body net.
+# Each thick-oxide PMOS well has its own n-tap ring on its body net. The wells on top load the boosted node
+# through their junctions to the substrate, so they are kept small: the output PMOS and the precharge PMOS are
+# drawn as two fingers of half width (netgen merges them).
 proc output_pull_up {} {
-    set pull_up [row [list [list pfet5 4 0.5 {g top} {pmos_gate}]] nwell ring]
-    ring mvn $pull_up $pull_up top
+    set pull_up [row [list [list pfet5 2 0.5 {top g top} {pmos_gate pmos_gate}]] nwell ring]
+    tight_ring mvn $pull_up top
 }
 
 # CLAMP AND PRECHARGE
 # Thin-oxide PMOS on their own n-well, tied to top.
 proc clamp_and_precharge {} {
-    row [list [list pfet 2 0.35 {top vdd} {clamp_gate}] [list pfet 4 0.35 {vdd g} {charge_gate}]] nwell top
+    row [list [list pfet 2 0.35 {top vdd g vdd} {clamp_gate charge_gate charge_gate}]] nwell {tight top}
 }
 
 # GATE DRIVE OF CLAMP AND PRECHARGE
+# pump_b charges both wells and both gate nodes in every active phase, so their rings are tight as well.
 proc gate_drive {} {
-    set clamp [row [list [list pfet5 2 0.5 {clamp_gate pump_b} {clock_a}] \
-        [list pfet5 0.42 0.5 {pump_b vdd} {clamp_gate}]] nwell ring]
-    ring mvn $clamp $clamp pump_b
     set charge [row [list [list pfet5 0.42 0.5 {vdd pump_max pump_b} {pump_b vdd}] \
         [list pfet5 2 0.5 {pump_b charge_gate} {clock_a}] \
         [list pfet5 0.42 1 {charge_gate top} {clamp_gate}]] nwell ring]
-    ring mvn $charge $charge pump_max
+    tight_ring mvn $charge pump_max
+    set clamp [row [list [list pfet5 2 0.5 {clamp_gate pump_b} {clock_a}] \
+        [list pfet5 0.42 0.5 {pump_b vdd} {clamp_gate}]] nwell ring]
+    tight_ring mvn $clamp pump_b
 }
 
 # LOGIC
@@ -97,7 +101,9 @@ proc pump_and_boot {} {
     capacitors [list [list $pump_cap 1 pump_b clock_b]]
 }
 
-# Output stage rows are drawn first, about the g trunk, which stands nearest the rows.
+# The rows on top and g are drawn first and together, so their trunks stay short. The trunks nearest the rows
+# carry the nets that rise together in the lift (g, top, bottom and the pump_b group), so the coupling between
+# them costs no boosted level.
 doubler_and_pull_down
 output_pull_up
 clamp_and_precharge
@@ -105,7 +111,7 @@ gate_drive
 logic
 pump_and_boot
 
-finish {in g vdd vss} {g top}
+finish {in g vdd vss} {g top bottom pump_b clamp_gate charge_gate pump_max}
 
 gds write [file join build layout boost.gds]
 quit -noprompt

@@ -113,7 +113,9 @@ proc ordered_union {lists} {
 # One row of strips. A strip is {type w l column_nets finger_gate_nets}: a generator device with one
 # finger per gate net, whose source and drain columns are wired by net rather than by the generator.
 # Columns drop on metal1 to metal2 straps below the row, gates rise to straps above it.
-# body is the net of the row's tap bar, or "ring" when a ring is drawn around the row.
+# body is the net of the row's tap bar, or "ring" when a ring is drawn around the row. An n-well row with body
+# "tight NET" gets a well close around its diffusion and a tap column at its right end instead of a tap bar,
+# which keeps the well capacitance of a boosted net low.
 proc row {strips well body} {
     global grid_y straps strap_pitch row_gap strip_gap device_name diff_shift gate_contact
 
@@ -189,7 +191,20 @@ proc row {strips well body} {
 
     # BODY
     set tap [expr {$well eq "nwell" ? "n" : "p"}]
-    if {$body ne "ring"} {
+    set column_xs [lmap column $columns {lindex $column 0}]
+    set dx0 [expr {[tcl::mathfunc::min {*}$column_xs] - 0.145}]
+    set dx1 [expr {[tcl::mathfunc::max {*}$column_xs] + 0.145}]
+    set dy1 [expr {$base + $w_max}]
+    if {[lindex $body 0] eq "tight"} {
+        set net [lindex $body 1]
+        set x_tap [expr {$dx1 + 0.605}]
+        set tap_top [expr {$base + max($w_max, 1.4)}]
+        tap_column n $x_tap $base $tap_top
+        set y_mid [expr {($base + $tap_top) / 2.0}]
+        via1 $x_tap $y_mid
+        lappend straps [list $net $y_mid [expr {$x_tap - 0.2}] [expr {$x_tap + 0.2}]]
+        rect nwell [expr {$dx0 - 0.3}] [expr {$base - 0.35}] [expr {$x_tap + 0.5}] [expr {max($dy1 + 0.55, $tap_top + 0.3)}]
+    } elseif {$body ne "ring"} {
         tap_bar $tap [expr {$x_left + 0.5}] [expr {$x_right - 0.5}] $tap_y $body
         if {$well eq "nwell"} {
             rect nwell [expr {$x_left + 0.2}] [expr {$y_bottom - 0.1}] [expr {$x_right - 0.2}] [expr {$base + $w_max + 0.6}]
@@ -197,7 +212,38 @@ proc row {strips well body} {
     }
 
     set grid_y [expr {$y_top + $row_gap}]
-    return [list x0 [expr {$x_left + 0.5}] x1 [expr {$x_right - 0.5}] y0 $y_bottom y1 $y_top tap_y $tap_y]
+    return [list x0 [expr {$x_left + 0.5}] x1 [expr {$x_right - 0.5}] y0 $y_bottom y1 $y_top tap_y $tap_y \
+        dx0 $dx0 dx1 $dx1 dy0 $base dy1 $dy1 gate_top $gate_top]
+}
+
+# Tap ring close around the diffusion of one row drawn with body "ring", for a well that must stay small. Its
+# bars are local interconnect only, so the row's metal1 risers cross them, and it ties to its net from the
+# right side.
+proc tight_ring {type row net} {
+    global grid_y straps tap_layers ring_well
+    lassign $tap_layers($type) contact diff
+    set x0 [expr {[dict get $row dx0] - 0.81}]
+    set x1 [expr {[dict get $row dx1] + 0.81}]
+    set y0 [expr {[dict get $row dy0] - 0.605}]
+    set y1 [expr {[dict get $row gate_top] + 0.55}]
+    foreach y [list $y0 $y1] {
+        rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+        rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+        rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    }
+    tap_column $type [expr {$x0 + 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
+    tap_column $type [expr {$x1 - 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
+    set y_mid [expr {($y0 + $y1) / 2.0}]
+    via1 [expr {$x1 - 0.205}] $y_mid
+    lappend straps [list $net $y_mid [expr {$x1 - 0.405}] [expr {$x1 - 0.005}]]
+    set gap 2.5
+    set top [expr {$y1 + 0.205}]
+    if {[info exists ring_well($type)]} {
+        lassign $ring_well($type) reach_x reach_y gap
+        rect nwell [expr {$x0 - $reach_x}] [expr {$y0 - 0.205 - $reach_x}] [expr {$x1 + $reach_x}] [expr {$y1 + 0.205 + $reach_x}]
+        set top [expr {$y1 + 0.205 + $reach_x}]
+    }
+    set grid_y [expr {max($grid_y, $top + $gap - 0.5)}]
 }
 
 # Tap ring around rows that were drawn without their own tap bars.
