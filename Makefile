@@ -1,5 +1,5 @@
 CONFIG := signoff/boostmod.toml
-CONFIGS := $(CONFIG) signoff/ota1.toml
+CONFIGS := $(CONFIG) signoff/ota1.toml signoff/boost.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
@@ -13,7 +13,7 @@ test: unit layout signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, so one CI run shows every open item.
+# Every configuration runs even when an earlier one fails, so one CI run shows every open item.
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

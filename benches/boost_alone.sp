@@ -23,7 +23,9 @@ vvcmo vcmo 0 0.6
 vvref vref 0 0.5
 
 * SWITCH GATES ON G1
-* sc1 (input, resonator and CMFB-sense commons), sc2 (input common) and the SC CMFB of ota1 and ota2
+* g1 has the lowest boosted high of the eight nets in the macro's boost bench at ss_cold_caplow (1.6347 V), the
+* corner nearest the limit. It carries the most real gate (14.84 um), which keeps its capacitance when Cb and the
+* MIM ballasts fall with the cap corner. Its switches are those of sc1 and sc2 and the SC CMFB of ota1 and ota2.
 xsc1_tcp vcmi g vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsc1_tcn vcmi g vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsc1_gcp vcmi g vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -41,7 +43,7 @@ xota2_s1d vref g vref 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 
 * BALLAST AND WIRE
 xballast g 0 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-cwire g 0 31.8f $ 25 fF between blocks and 6.8 fF of drawn ota1 wiring
+cwire g 0 31.8f $ 25 fF estimated between blocks and 6.8 fF of drawn ota1 wiring
 
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control

@@ -594,3 +594,47 @@ First-stage common-mode loop of ota1 rang at ss_cold
   differential loop gain at 1 kHz from 909 to 745 at ss_cold, 708 to 543 at tt and 430 to 343 at ff_hot, and raise
   the differential margin by 1.2 to 2.7 degrees. Four times as wide also removed the peak but took the 1 kHz loop
   gain down to 240 at ff_hot, so twice was kept. ota1 passes its own DRC and LVS with them (58,134 um2).
+
+Estimated wire loads of the boost driver failed LVS
+  The driver's schematic carried nine ideal capacitors as wire estimates (6 fF on top, 4 fF on bottom and 1 to
+  5 fF on the pump and gate-drive nodes), and netgen refuses ideal elements. They were taken out of
+  cells/boost.spice, since the extracted layout now holds those loads. Until boostmod.toml gives boost its layout
+  key, the macro benches simulate the driver's schematic without them, so their boosted highs read high. For
+  scale, boost_alone on the schematic without the estimates gives 1.7097 V at ss_cold, and the macro's boost bench
+  with them gave 1.6890 V on g1 (build/boost_helper/macro_ss_cold), although the two benches also differ in their
+  clock drive.
+
+Thin-oxide fingers at 0.15 um broke the row straps
+  The kit's generator alternates the gate contacts of a multi-finger device between top and bottom when l is
+  0.15 um, and it widens the pitch, so the gate risers of the row came within 0.02 um of the diffusion metal
+  (met1.2). Those devices are drawn one finger to a strip. At 0.35 um and longer the generator keeps every contact
+  on top and the row's pitch, so shared-diffusion strips stay.
+
+Guard ring crossed a wider row
+  The first thick-oxide NMOS ring took its left side from the first of its two rows, which was narrower than the
+  second, so the ring's tap ran through a device. The ring now starts left of both rows. ota1 draws as before,
+  because its rings enclose rows of equal width.
+
+Thick-oxide wells too close
+  Magic's full rules ask 2.0 um from a thick-oxide n-well to any other n-well (nwell.8), and the rings left
+  1.8 um. The row after a thick-oxide ring now starts 2.9 um above the ring's tap, which leaves 2.2 um between
+  the wells.
+
+Drawn driver missed vboost_min at ss_cold_caplow
+  The first drawn driver gave 1.5645 V at ss_cold_caplow and 1.6204 V at ss_cold (boost_alone, extracted,
+  build/boost_helper/alone_ext), against 1.6600 V and 1.7097 V on the schematic. top had 18.7 fF to vss, most of
+  it the junction of the two n-wells on top (99 um2 at 0.12 fF/um2), because a row draws its straps inside its
+  well. The output PMOS and the precharge PMOS (xop, xct, xcg) are now in tight wells around their diffusion, with
+  the tap in a column at the row end or in a ring whose bars are local interconnect only, so the row's metal1
+  crosses them. The wells on top shrank to 32 um2, and the figures rose to 1.6282 V and 1.6783 V.
+
+Gate drive of the clamp fell to the boosted level at ff_hot
+  With the wells on top fixed, g fell by 140 mV during the phase at ff_hot (1.6249 V extracted, 1.8231 V on the
+  schematic). pump_b, which lifts the gates of the clamp and precharge PMOS, rose only to 1.77 V while top
+  reached 1.76 V, so both leaked top and g into vdd. The wells on pump_b and pump_max loaded it, and so did the
+  trunks of the pump nets beside vdd. Both wells got tight rings, xon became four fingers of 2 um to shorten the
+  output rows, the trunks moved to a 1.2 um pitch, and the nets that rise in the lift took the trunks nearest the
+  rows, next to each other. ff_hot then gave 1.7304 V and ss_cold_caplow 1.6341 V (build/boost_helper/alone_ext4).
+  pump_b still rises only about 90 mV above top at ff_hot, so g droops about 70 mV over the phase there. Moving the
+  pull-downs of the gate nodes beside the pump wells gave 1.7506 V at ff_hot but 1.6317 V at ss_cold_caplow, and
+  it was not kept.

@@ -83,6 +83,21 @@ The drawn ota1 passes its own configuration (signoff/ota1.toml) in the same CI r
 KLayout deck and in Magic's full rules, an LVS match, 58,031 um2 and the planted
 layout fault caught by LVS.
 
+The boost driver is drawn too (layout/boost.tcl, doc/boost_layout.png), with its thick-oxide devices in their own
+guard rings and the wells on the boosted node kept tight around their diffusion. Its own configuration
+(signoff/boost.toml) judges it alone on the load of g1 (benches/boost_alone.sp): the switch gates of g1 from sc1,
+sc2, ota1 and ota2 (14.84 um), g1's ballast from boostmod.spice and 31.8 fF of wire, driven through a copy of the
+clock generator's phase-1 output stage. g1 is the net whose high was lowest in the macro's boost bench at
+ss_cold_caplow. A run of that configuration alone on the branch that drew the driver ended SIGNOFF PASS, with
+zero DRC errors, an LVS match and 11,199 um2:
+
+| Row | Limit | ss_cold | ss_cold_caplow | Source |
+|---|---|---|---|---|
+| vboost_min_extracted (boost.toml) | at least 1.60 V | 1.6840 V | 1.6341 V | extracted, boost_alone |
+
+boostmod.toml does not give boost its layout key yet, so the macro benches still simulate the driver's schematic,
+which no longer carries its estimated wire loads (they failed LVS as ideal elements).
+
 ## CPU of make test
 
 `make test` at f51aa3c took 9,079 s user and 66 s sys (9,145 CPU-s) on two of this machine's eight cores, pinned
@@ -198,8 +213,8 @@ On a fresh machine with the tools of this workplace (ngspice, the SKY130 kit und
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator on transistors at tt, DC inputs at -0.5, 0 and +0.5 of full scale |
-| `make test` | unit tests of the measurement code, the ota1 layout, then `signoff run` on signoff/boostmod.toml and signoff/ota1.toml, whole, then the pending list |
-| `make layout` | draws ota1 with Magic into build/layout/ota1.gds |
+| `make test` | unit tests of the measurement code, the layouts, then `signoff run` on signoff/boostmod.toml, signoff/ota1.toml and signoff/boost.toml, whole, then the pending list |
+| `make layout` | draws ota1 and the boost driver with Magic into build/layout/ota1.gds and build/layout/boost.gds |
 
 `signoff` is the project's sign-off tool and is needed to run the benches and judge them. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -240,7 +255,7 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level boostmod.spice |
-| layout/ | the Magic script that draws ota1, and its plot |
+| layout/ | the Magic scripts that draw ota1 and the boost driver, the row and trunk procedures they share, and the plot script |
 | benches/ | plain ngspice decks and the bench harness (source impedances and loads of the plan) |
 | model/ | the real-number model of the modulator and its stimulus testbench |
 | rtl/, tb/, flow/ | the trim engine, its Icarus testbenches and its OpenROAD design files |
