@@ -1,5 +1,5 @@
 CONFIG := signoff/boostmod.toml
-CONFIGS := $(CONFIG) signoff/ota1.toml signoff/ota2.toml
+CONFIGS := $(CONFIG) signoff/ota1.toml signoff/ota2.toml signoff/boost.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
@@ -13,7 +13,7 @@ test: unit layout signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, so one CI run shows every open item.
+# Every configuration runs even when an earlier one fails, so one CI run shows every open item.
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -25,6 +25,7 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota2.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/boost.tcl
 
 # RECORDED RUNS, OUTSIDE CI
 swing:

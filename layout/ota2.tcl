@@ -9,11 +9,6 @@ set cmsplit {w 0.42 l 4 cap 7}
 set cmref {wa 4 la 4 wl 2 wb 0.42 lb 4 cap 15}
 set sccmfb {sw_w 1 sw_l 0.15 sense 7 switched 5}
 
-# Bias, supply and common-mode trunks stand between the signal trunks, and no trunk of one side runs beside a
-# trunk of the other side. Side by side, xn and outp coupled 4.6 fF, which the second stage turns into a negative
-# Miller capacitance.
-set trunk_order {ibp xp mid xn vss outp zp xqp vdd xqn zn outn vcmo}
-
 source [file join [file dirname [info script]] route.tcl]
 
 cellname create ota2
@@ -150,7 +145,10 @@ sc_cmfb
 mirror
 cmfb_reference
 
-finish {inp inn outp outn cms cmc vcmo g1 g2 ibp vdd vss}
+# Bias, supply and common-mode trunks stand between the signal trunks, and no trunk of one side runs beside a
+# trunk of the other side. Side by side, xn and outp coupled 4.6 fF, which the second stage turns into a negative
+# Miller capacitance.
+finish {inp inn outp outn cms cmc vcmo g1 g2 ibp vdd vss} {ibp xp mid xn vss outp zp xqp vdd xqn zn outn vcmo}
 
 gds write [file join build layout ota2.gds]
 quit -noprompt

@@ -13,11 +13,19 @@ array set device_name {
     nfet sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8_lvt
     pfet18 sky130_fd_pr__pfet_01v8
+    nfet5 sky130_fd_pr__nfet_g5v0d10v5
+    pfet5 sky130_fd_pr__pfet_g5v0d10v5
 }
 # With only a top gate contact the generators centre the diffusion this far below the origin, and the
 # contact this far above the diffusion's top edge.
-array set diff_shift {nfet 0.155 pfet 0.18 pfet18 0.18}
-array set gate_contact {nfet 0.275 pfet 0.32 pfet18 0.32}
+array set diff_shift {nfet 0.155 pfet 0.18 pfet18 0.18 nfet5 0.155 pfet5 0.18}
+array set gate_contact {nfet 0.275 pfet 0.32 pfet18 0.32 nfet5 0.275 pfet5 0.32}
+
+# Tap layers by type (contact, diffusion). A ring's n-well reaches past its tap centre lines by x and y, and
+# the next row starts the given gap above the ring. Thick-oxide n-taps need 0.33 um of well around them, and a
+# thick-oxide n-well 2 um of space to any other n-well.
+array set tap_layers {n {nsc nsd} p {psc psd} mvn {mvnsc mvnsd} mvp {mvpsc mvpsd}}
+array set ring_well {n {0.3 0.5 2.5} mvn {0.45 0.6 2.9}}
 
 proc snap5 {v} { expr {round($v * 200.0) / 200.0} }
 
@@ -68,11 +76,10 @@ proc place {cell x y} {
 
 proc pitch_of {l} { expr {max($l, 0.185) + 0.29} }
 
-# Horizontal tap bar of type n or p, centred on y, with metal1 and vias up to a metal2 strap.
+# Horizontal tap bar of a type in tap_layers, centred on y, with metal1 and vias up to a metal2 strap.
 proc tap_bar {type x0 x1 y net} {
-    global straps
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
+    global straps tap_layers
+    lassign $tap_layers($type) contact diff
     rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
     rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
@@ -86,8 +93,8 @@ proc tap_bar {type x0 x1 y net} {
 
 # Vertical tap bar, for the sides of a ring.
 proc tap_column {type x y0 y1} {
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
+    global tap_layers
+    lassign $tap_layers($type) contact diff
     rect $diff [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
     rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.6}] [expr {$x + 0.085}] [expr {$y1 - 0.6}]
     rect li [expr {$x - 0.085}] [expr {$y0 + 0.04}] [expr {$x + 0.085}] [expr {$y1 - 0.04}]
@@ -104,7 +111,9 @@ proc ordered_union {lists} {
 # One row of strips. A strip is {type w l column_nets finger_gate_nets}: a generator device with one
 # finger per gate net, whose source and drain columns are wired by net rather than by the generator.
 # Columns drop on metal1 to metal2 straps below the row, gates rise to straps above it.
-# body is the net of the row's tap bar, or "ring" when a ring is drawn around the row.
+# body is the net of the row's tap bar, or "ring" when a ring is drawn around the row. An n-well row with body
+# "tight NET" gets a well close around its diffusion and a tap column at its right end instead of a tap bar,
+# which keeps the well capacitance of a boosted net low.
 proc row {strips well body} {
     global grid_y straps strap_pitch row_gap strip_gap device_name diff_shift gate_contact
 
@@ -180,7 +189,20 @@ proc row {strips well body} {
 
     # BODY
     set tap [expr {$well eq "nwell" ? "n" : "p"}]
-    if {$body ne "ring"} {
+    set column_xs [lmap column $columns {lindex $column 0}]
+    set dx0 [expr {[tcl::mathfunc::min {*}$column_xs] - 0.145}]
+    set dx1 [expr {[tcl::mathfunc::max {*}$column_xs] + 0.145}]
+    set dy1 [expr {$base + $w_max}]
+    if {[lindex $body 0] eq "tight"} {
+        set net [lindex $body 1]
+        set x_tap [expr {$dx1 + 0.605}]
+        set tap_top [expr {$base + max($w_max, 1.4)}]
+        tap_column n $x_tap $base $tap_top
+        set y_mid [expr {($base + $tap_top) / 2.0}]
+        via1 $x_tap $y_mid
+        lappend straps [list $net $y_mid [expr {$x_tap - 0.2}] [expr {$x_tap + 0.2}]]
+        rect nwell [expr {$dx0 - 0.3}] [expr {$base - 0.35}] [expr {$x_tap + 0.5}] [expr {max($dy1 + 0.55, $tap_top + 0.3)}]
+    } elseif {$body ne "ring"} {
         tap_bar $tap [expr {$x_left + 0.5}] [expr {$x_right - 0.5}] $tap_y $body
         if {$well eq "nwell"} {
             rect nwell [expr {$x_left + 0.2}] [expr {$y_bottom - 0.1}] [expr {$x_right - 0.2}] [expr {$base + $w_max + 0.6}]
@@ -188,13 +210,44 @@ proc row {strips well body} {
     }
 
     set grid_y [expr {$y_top + $row_gap}]
-    return [list x0 [expr {$x_left + 0.5}] x1 [expr {$x_right - 0.5}] y0 $y_bottom y1 $y_top tap_y $tap_y]
+    return [list x0 [expr {$x_left + 0.5}] x1 [expr {$x_right - 0.5}] y0 $y_bottom y1 $y_top tap_y $tap_y \
+        dx0 $dx0 dx1 $dx1 dy0 $base dy1 $dy1 gate_top $gate_top]
+}
+
+# Tap ring close around the diffusion of one row drawn with body "ring", for a well that must stay small. Its
+# bars are local interconnect only, so the row's metal1 risers cross them, and it ties to its net from the
+# right side.
+proc tight_ring {type row net} {
+    global grid_y straps tap_layers ring_well
+    lassign $tap_layers($type) contact diff
+    set x0 [expr {[dict get $row dx0] - 0.81}]
+    set x1 [expr {[dict get $row dx1] + 0.81}]
+    set y0 [expr {[dict get $row dy0] - 0.605}]
+    set y1 [expr {[dict get $row gate_top] + 0.55}]
+    foreach y [list $y0 $y1] {
+        rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+        rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+        rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    }
+    tap_column $type [expr {$x0 + 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
+    tap_column $type [expr {$x1 - 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
+    set y_mid [expr {($y0 + $y1) / 2.0}]
+    via1 [expr {$x1 - 0.205}] $y_mid
+    lappend straps [list $net $y_mid [expr {$x1 - 0.405}] [expr {$x1 - 0.005}]]
+    set gap 2.5
+    set top [expr {$y1 + 0.205}]
+    if {[info exists ring_well($type)]} {
+        lassign $ring_well($type) reach_x reach_y gap
+        rect nwell [expr {$x0 - $reach_x}] [expr {$y0 - 0.205 - $reach_x}] [expr {$x1 + $reach_x}] [expr {$y1 + 0.205 + $reach_x}]
+        set top [expr {$y1 + 0.205 + $reach_x}]
+    }
+    set grid_y [expr {max($grid_y, $top + $gap - 0.5)}]
 }
 
 # Tap ring around rows that were drawn without their own tap bars.
 proc ring {type first last net} {
-    global grid_y
-    set x0 [expr {[dict get $first x0] - 0.5}]
+    global grid_y ring_well
+    set x0 [expr {min([dict get $first x0], [dict get $last x0]) - 0.5}]
     set x1 [expr {[dict get $first x1] + 1.0}]
     foreach r [list $first $last] { set x1 [expr {max($x1, [dict get $r x1] + 1.0)}] }
     set y0 [dict get $first tap_y]
@@ -203,10 +256,12 @@ proc ring {type first last net} {
     tap_bar $type $x0 $x1 $y1 ""
     tap_column $type [expr {$x0 + 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
     tap_column $type [expr {$x1 - 0.205}] [expr {$y0 - 0.205}] [expr {$y1 + 0.205}]
-    if {$type eq "n"} {
-        rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.5}] [expr {$x1 + 0.3}] [expr {$y1 + 0.5}]
+    set gap 2.5
+    if {[info exists ring_well($type)]} {
+        lassign $ring_well($type) reach_x reach_y gap
+        rect nwell [expr {$x0 - $reach_x}] [expr {$y0 - $reach_y}] [expr {$x1 + $reach_x}] [expr {$y1 + $reach_y}]
     }
-    set grid_y [expr {max($grid_y, $y1 + 2.5)}]
+    set grid_y [expr {max($grid_y, $y1 + $gap)}]
 }
 
 # A row of MIM capacitors, each {side units top bottom}: a column of square units.
@@ -216,8 +271,9 @@ proc capacitors {caps} {
 }
 
 # The metal3 trunks stand right of the rows, one for each net that has more than one strap or is a port,
-# and the capacitors beyond them. Every strap and capacitor track runs to the trunk of its net.
-proc finish {ports} {
+# and the capacitors beyond them. Every strap and capacitor track runs to the trunk of its net. The nets in
+# near get the trunks closest to the rows.
+proc finish {ports {near {}}} {
     global straps cap_rows trunk_pitch track_pitch
 
     # CAPACITOR PLACES AND TRACKS
@@ -257,15 +313,9 @@ proc finish {ports} {
     foreach strap $straps { dict incr count [lindex $strap 0] }
     foreach tap $taps { dict incr count [lindex $tap 0] }
     set trunk_nets {}
-    foreach net [dict keys $count] {
+    foreach net [concat $near [dict keys $count]] {
+        if {[lsearch -exact $trunk_nets $net] >= 0} continue
         if {[dict get $count $net] > 1 || [lsearch -exact $ports $net] >= 0} { lappend trunk_nets $net }
-    }
-    # A script may set trunk_order to lead with those nets in that order, so that quiet nets separate the
-    # signal trunks. The other trunks follow in their own order.
-    global trunk_order
-    if {[info exists trunk_order]} {
-        set first [lmap net $trunk_order {expr {$net in $trunk_nets ? $net : [continue]}}]
-        set trunk_nets [concat $first [lmap net $trunk_nets {expr {$net in $first ? [continue] : $net}}]]
     }
     set x0 3.0
     set trunk_x [dict create]
