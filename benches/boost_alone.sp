@@ -42,8 +42,8 @@ xota2_s1c vcmo g vcmo 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 xota2_s1d vref g vref 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BALLAST AND WIRE
-xballast g 0 sky130_fd_pr__cap_mim_m3_1 w=2.54 l=2.54 $ as xballast_g1 of the macro
-cwire g 0 31.8f $ 25 fF estimated between blocks and 6.8 fF of drawn ota1 wiring
+xballast g 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ as xballast_g1 of the macro
+cwire g 0 38.7f $ 25 fF estimated between blocks, 6.8 fF of drawn ota1 and 6.9 fF of drawn ota2 wiring
 
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control

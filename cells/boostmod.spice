@@ -32,13 +32,13 @@ xcmref refp refn vcmi vcmo vmid vss cmref
 * BOOSTED-NET LOAD BALANCE
 * Every boosted net carries the gate charge of 32 unit switches, so one bootstrap capacitor gives k = 0.457 on each.
 * The balance is a MIM capacitor with its top plate on the net, sized to the lift charge of the switch gate it
-* replaces (1.485 fF a um of width between 1.2 and 1.7 V). A MIM ballast follows the cap corner with Cb, where a MOS
+* replaces (1.485 fF a um of width between 1.2 and 1.7 V), less the extracted wiring of the drawn blocks on that net. A MIM ballast follows the cap corner with Cb, where a MOS
 * dummy did not, so k moves less across the passive corners.
-xballast_g1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=2.54 l=2.54 ; 14.4 fF, as 17.16 um of gate less 6.8 fF of drawn ota1 wiring and 4.4 fF of drawn driver wiring
+xballast_g1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 ; 7.5 fF, as 17.16 um of gate less 6.8 fF of ota1, 6.9 fF of ota2 and 4.4 fF of driver wiring
 xballast_g1d g1d vss sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09 ; 35.9 fF, as 27.16 um of gate less 4.4 fF of drawn driver wiring
 xballast_g1di g1di vss sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 ; 37.2 fF, as 28 um of gate less 4.4 fF of drawn driver wiring
 xballast_g1ds g1ds vss sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 ; 37.2 fF, as 28 um of gate less 4.4 fF of drawn driver wiring
-xballast_g2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 ; 14.9 fF, as 17.16 um of gate less 6.2 fF of drawn ota1 wiring and 4.4 fF of drawn driver wiring
+xballast_g2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=1.93 l=1.93 ; 8.6 fF, as 17.16 um of gate less 6.2 fF of ota1, 6.4 fF of ota2 and 4.4 fF of driver wiring
 xballast_g2d g2d vss sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 ; 38.9 fF, as 29.16 um of gate less 4.4 fF of drawn driver wiring
 xballast_g2dp g2dp vss sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 ; 34.2 fF, as 26 um of gate less 4.4 fF of drawn driver wiring
 xballast_g2dn g2dn vss sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99 ; 34.2 fF, as 26 um of gate less 4.4 fF of drawn driver wiring
