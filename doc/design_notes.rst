@@ -682,3 +682,30 @@ Gate drive of the clamp fell to the boosted level at ff_hot
   pump_b still rises only about 90 mV above top at ff_hot, so g droops about 70 mV over the phase there. Moving the
   pull-downs of the gate nodes beside the pump wells gave 1.7506 V at ff_hot but 1.6317 V at ss_cold_caplow, and
   it was not kept.
+
+Ballasts trimmed again for the drawn driver and ota2
+  With the eight drivers and ota2 extracted, each boosted net carries the driver's own output wiring (4.4 fF to
+  vss, vdd and the driver's static nodes; the 3.1 fF from g to top rises with g and is left out), and g1 and g2
+  also carry ota2's drawn switch wiring (6.9 and 6.4 fF, half of it the coupling between g1 and g2). The first
+  macro boost run with only the driver's wiring taken off the ballasts (build/int13/boost) gave 1.6096 V on g1 at
+  ss_cold_caplow, 9.6 mV above the bound, with g1 and g2 about 35 mV below the other six nets. With ota2's wiring
+  taken off g1 and g2 too (7.5 and 8.6 fF left), the macro boost bench (build/int13/boost2) gives:
+
+  ==============  =============  =============  ==============
+  Corner          vboost_min_v   vboost_max_v   stress_max_v
+  ==============  =============  =============  ==============
+  ss_cold         1.6806         1.7237         1.7242
+  ss_cold_caplow  1.6252 (g1)    1.6692         1.6753
+  ff_hot          1.7250         1.8169         1.8169
+  ff_hot_caphigh  1.8151         1.8716         1.8716
+  ==============  =============  =============  ==============
+
+  g1 stays the lowest net at ss_cold_caplow, 21 mV below the others, because more of its load is real switch gate,
+  which does not fall with the capacitor corner while Cb does. boost_alone carries g1's new ballast and ota2's
+  wiring (38.7 fF in all) and gives 1.6422 V at ss_cold_caplow and 1.7013 V at ss_cold (build/signoff/boost).
+
+Magic reports one CIF feedback on the drawn driver
+  Writing build/layout/boost.gds, Magic reports "CIF error in cell boost, layer HVI: parent and child disagree on
+  CIF". The HVI layer that the top cell derives over the thick-oxide rows differs from the one that a device cell
+  derives where they overlap. signoff's DRC (the kit's KLayout deck and Magic's full rules) finds no error in the
+  GDS and LVS matches, but the cause has not been traced, so it stays on the pending list.
