@@ -11,6 +11,7 @@ set cmref {wa 4 la 8 wl 4 wb 0.42 lb 4 cap 10.5 tail 7}
 set sccmfb {sw_w 1 sw_l 0.15 sense 10 switched 10}
 
 source [file join [file dirname [info script]] route.tcl]
+source [file join [file dirname [info script]] ota_parts.tcl]
 
 cellname create ota1
 load ota1
@@ -93,26 +94,6 @@ proc mirror {} {
     row [list $dummy $tail_strip $dummy $out_strip] nwell vdd
 }
 
-# MILLER COMPENSATION
-proc miller {} {
-    global nulling miller
-    set w [dict get $nulling w]
-    set l [dict get $nulling l]
-    row [list [list nfet $w $l {zp xqp} {vdd}] [list nfet $w $l {xqn zn} {vdd}]] psub vss
-    set side [dict get $miller w]
-    set units [dict get $miller units]
-    capacitors [list [list $side $units zp outp] [list $side $units zn outn]]
-}
-
-# FIRST-STAGE COMMON MODE
-# Its own n-well, tied to mid.
-proc first_stage_cm {} {
-    global cmsplit
-    dict with cmsplit {}
-    row [list [list pfet $w $l {xp mid xn} {vss vss}]] nwell mid
-    capacitors [list [list $cap 1 xp mid] [list $cap 1 xn mid]]
-}
-
 # TRIM DAC
 # The half units are folded into three rows, each with a part of the bank. A drain at a row end serves one finger.
 proc trim_dac {} {
@@ -156,19 +137,6 @@ proc cmfb_reference {} {
         [list nfet $wb $lb {atailp vss atailn} {nb nb}] \
         [list nfet $wa $la {ad atailp vref atailn ad} {outp vcmo vcmo outn}]] psub vss
     capacitors [list [list $cap 1 vref vss] [list $cap 1 vref vdd] [list $tail 1 atailp vss] [list $tail 1 atailn vss]]
-}
-
-# SC CMFB
-proc sc_cmfb {} {
-    global sccmfb
-    dict with sccmfb {}
-    set strips {}
-    foreach {a b g} {rtp vcmo g1 rbp vref g1 rtn vcmo g1 rbn vref g1 rtp outp g2 rbp cms g2 rtn outn g2 rbn cms g2} {
-        lappend strips [list nfet $sw_w $sw_l [list $a $b] [list $g]]
-    }
-    row $strips psub vss
-    capacitors [list [list $sense 1 outp cms] [list $sense 1 outn cms] \
-        [list $switched 1 rtp rbp] [list $switched 1 rtn rbn]]
 }
 
 # Capacitor rows stack in call order, so the SC CMFB capacitors sit on the Miller arrays, beside the outputs.

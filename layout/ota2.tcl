@@ -10,6 +10,7 @@ set cmref {wa 4 la 4 wl 2 wb 0.42 lb 4 cap 15}
 set sccmfb {sw_w 1 sw_l 0.15 sense 7 switched 5}
 
 source [file join [file dirname [info script]] route.tcl]
+source [file join [file dirname [info script]] ota_parts.tcl]
 
 cellname create ota2
 load ota2
@@ -90,26 +91,6 @@ proc mirror {} {
     row [list $dummy $tail_strip $dummy $out_strip $replica [list pfet $wout $l {vdd vdd} {vdd}]] nwell vdd
 }
 
-# MILLER COMPENSATION
-proc miller {} {
-    global nulling miller
-    set w [dict get $nulling w]
-    set l [dict get $nulling l]
-    row [list [list nfet $w $l {zp xqp} {vdd}] [list nfet $w $l {xqn zn} {vdd}]] psub vss
-    set side [dict get $miller w]
-    set units [dict get $miller units]
-    capacitors [list [list $side $units zp outp] [list $side $units zn outn]]
-}
-
-# FIRST-STAGE COMMON MODE
-# Its own n-well, tied to mid.
-proc first_stage_cm {} {
-    global cmsplit
-    dict with cmsplit {}
-    row [list [list pfet $w $l {xp mid xn} {vss vss}]] nwell mid
-    capacitors [list [list $cap 1 xp mid] [list $cap 1 xn mid]]
-}
-
 # CMFB REFERENCE
 proc cmfb_reference {} {
     global cmref
@@ -119,19 +100,6 @@ proc cmfb_reference {} {
     row [list [list nfet $wb $lb {nb vss atail} {nb nb}] \
         [list nfet $wa $la {ad atail vref} {rd vcmo}]] psub vss
     capacitors [list [list $cap 1 rd vref] [list $cap 1 vref vss]]
-}
-
-# SC CMFB
-proc sc_cmfb {} {
-    global sccmfb
-    dict with sccmfb {}
-    set strips {}
-    foreach {a b g} {rtp vcmo g1 rbp vref g1 rtn vcmo g1 rbn vref g1 rtp outp g2 rbp cms g2 rtn outn g2 rbn cms g2} {
-        lappend strips [list nfet $sw_w $sw_l [list $a $b] [list $g]]
-    }
-    row $strips psub vss
-    capacitors [list [list $sense 1 outp cms] [list $sense 1 outn cms] \
-        [list $switched 1 rtp rbp] [list $switched 1 rtn rbn]]
 }
 
 # Every row that touches xp and xn is drawn first, which keeps their trunks short. Capacitor rows stack in call
