@@ -709,3 +709,14 @@ Magic reports one CIF feedback on the drawn driver
   CIF". The HVI layer that the top cell derives over the thick-oxide rows differs from the one that a device cell
   derives where they overlap. signoff's DRC (the kit's KLayout deck and Magic's full rules) finds no error in the
   GDS and LVS matches, but the cause has not been traced, so it stays on the pending list.
+
+ota1_offset took ten minutes a sample with the drawn drivers
+  The first clean-clone CI with the drawn drivers ran each ota1_offset sample for about nine minutes, against 45 s
+  before, close to the bench's ten-minute limit, and the run was stopped. A 1 us piece of its settling deck took
+  190 s with 43 Newton iterations a time point, with or without mismatch; with the driver's schematic it took
+  2.5 s. Dropping the driver's extracted capacitors one half at a time left a single one, Cw12 from bottom to g
+  (1.5 aF), and the iterations stayed at about 30 a point at any value of it from 1.5 aF to 1.5 fF. Without KLU
+  (ngspice's own sparse solver) the same piece took 4.1 s with 5.5 iterations a point, so KLU's kept pivot order
+  is what failed in this circuit of two drivers, ota1 and its bias. ota1_offset now settles with the sparse solver
+  (samples 1 and 2 at ss_cold and ff_hot: 46 to 52 CPU-s each). The whole-macro benches, which include all eight
+  drivers, ran at their usual speed with KLU in the same CI run (modulator_dc and boost), and keep it.

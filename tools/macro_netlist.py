@@ -58,13 +58,14 @@ DRIVERS = [f"xboost_{gate}" for gate in GATES]
 CHOKE = "1e12"
 SERVO_GAIN = {"cmc": 10, "input": 1}
 
+SETTLE_OPTIONS = "method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
 SETTLE = """* {title}, settling transient
 {head}
 
 {circuit}
 
 {initial}
-.options method=gear klu reltol=2e-3 abstol=1e-10 vntol=1e-5
+.options {options}
 .control
 set num_threads=1
 tran 10n {stop:.6g} {start:.6g} 10n
@@ -162,10 +163,11 @@ def settled_values(vectors, nodes, stop, period):
     return levels, targets, states
 
 
-def settle(folder, title, circuit, nodes, initial, stop, period):
+def settle(folder, title, circuit, nodes, initial, stop, period, options=SETTLE_OPTIONS):
     """Runs the settling transient of a bench in folder and returns its Settled. Only the last clock is stored."""
     deck = Path(folder) / "settle.sp"
-    deck.write_text(SETTLE.format(title=title, head=head(), circuit=circuit, initial=initial, stop=stop, start=stop - period))
+    deck.write_text(SETTLE.format(title=title, head=head(), circuit=circuit, initial=initial, options=options, stop=stop,
+                                  start=stop - period))
     _, cpu = spicerun.run(deck, Path(folder) / "settle.log")
     try:
         levels, targets, states = settled_values(rawfile.read(Path(folder) / "settle.raw"), nodes, stop, period)

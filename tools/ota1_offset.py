@@ -15,6 +15,9 @@ PERIOD = 500e-9
 SETTLE_CLOCKS = 20
 KEEP = ["xclock", "xboost_g1", "xboost_g2", "xballast_g1", "xballast_g2", "xbias", "xcmref", "xota1"]
 HELD = ["cmc1", "g1", "g2"]
+# Sparse rather than KLU. With the drawn drivers, KLU's kept pivot order needed about 40 Newton iterations a time
+# point in this circuit (any capacitor from bottom to g of a driver was enough), and a sample took ten minutes.
+SETTLE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5"
 SERVO_GAIN = {"settle": 0.1, "measure": 30, "range": 1}
 
 CIRCUIT = """vdecision d 0 0
@@ -131,7 +134,7 @@ def main():
         stop = SETTLE_CLOCKS * PERIOD
         body = macro_netlist.body(keep=KEEP, rename=rename)
         circuit = CIRCUIT.format(body=body, servo=-SERVO_GAIN["settle"])
-        settled = macro_netlist.settle(folder, "ota1 offset", circuit, HELD, INITIAL, stop, PERIOD)
+        settled = macro_netlist.settle(folder, "ota1 offset", circuit, HELD, INITIAL, stop, PERIOD, SETTLE_OPTIONS)
         circuit = CIRCUIT.format(body=body, servo=-SERVO_GAIN["measure"])
         deck = folder / "offset.sp"
         deck.write_text(macro_netlist.linear_deck("ota1 offset and trim search", circuit, HELD,
