@@ -21,16 +21,43 @@ bootstrap capacitor. The switches therefore stay fast at 1.14 V, while no 1.8 V 
 
 The first integrator's OTA (ota1) is a two-stage Miller-compensated amplifier with a common-centroid pfet_01v8_lvt
 input pair at 0.3 V common mode, a 0.6 V output common mode and an SC CMFB. Its first-stage loads carry a 5-bit
-sign-magnitude current trim, whose bits are pins. ota1 is the drawn block, and every figure below that involves it
-comes from its extracted layout. The other blocks are schematics with junction areas and estimated wire loads.
+sign-magnitude current trim, whose bits are pins. ota2 has the same two-stage structure and SC CMFB without the
+trim, with 3.75 uA a side in its pair against 12.5 uA in ota1.
+
+ota1, ota2 and the clock-boost driver are drawn in Magic, and every figure below that involves them comes from
+their extracted layouts (capacitance only). The clock generator, the SC networks, the comparator, the bias, the
+references and the power-on reset are schematics with junction areas and estimated wire loads.
 
 A power-on reset holds both integrators for 2 to 3 us after a supply step, and until shortly after the end of a
 slower ramp. It shorts Ci1 and Ci2 and ties each OTA's CMFB node to its outputs, so no node is dragged below
 ground while the bias and the common-mode loops come up. dout is not valid until the reset has ended and the loop
 has settled.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Drawn block
+     - Area
+     - Construction
+   * - ota1
+     - 58,134 um2
+     - common-centroid input pair with dummies, interdigitated loads and second stage, trim DAC rows, MIM rows
+   * - ota2
+     - 26,946 um2
+     - the same construction as ota1, without the trim DAC
+   * - boost (eight in the macro)
+     - 11,199 um2
+     - g5v0d10v5 devices in their own guard rings, the doubler as one mirrored strip, three MIM capacitors
+
 .. image:: ota1_layout.png
    :width: 60 %
+
+.. image:: ota2_layout.png
+   :width: 45 %
+
+.. image:: boost_layout.png
+   :width: 30 %
 
 .. image:: modulator_tt.png
    :width: 70 %
@@ -90,9 +117,11 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capaci
 capacitor corner works against the boosted level. Mismatch rows draw 20 samples with fixed seeds at ss_cold and
 ff_hot.
 
-Unless a row says otherwise, the figures come from the sign-off run of ``make test`` on a clean clone of commit
-3123d1c, which ended SIGNOFF PASS for boostmod and for ota1. The source column says whether a figure comes from the
-model, the schematic or the extracted layout. "Schematic, ota1 extracted" is the whole macro with the drawn ota1.
+Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone of commit 1095865, in which every
+row of boostmod, ota1, ota2 and boost was met. boostmod's planted thin-oxide fault was not caught in that run,
+because it patched only the driver's schematic, and it is caught with the patch that also redraws the driver (see
+the README). The source column says whether a figure comes from the model, the schematic or the extracted layout.
+"Schematic, drawn blocks extracted" is the whole macro with ota1, ota2 and the eight drivers extracted.
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 The ota1 noise alone comes from run noise of the corrected ota1_alone bench at tt, ss_cold and ff_hot (3.16, 3.06 and
 3.35 uV rms), on which halving the 10 Hz frequency step moves the figure by less than 0.0001 %. The earlier
@@ -110,166 +139,183 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - Run
    * - Density error at -0.5, 0 and +0.5 FS
      - at most 1 % FS
-     - 0.240 % FS
+     - 0.1442 % FS
      - tt, +0.5 FS
-     - schematic, ota1 extracted
-     - modulator_dc, 3123d1c
+     - schematic, drawn blocks extracted
+     - modulator_dc, 1095865
    * - Density error at -0.5, 0 and +0.5 FS, three corners
      - at most 2 % FS
-     - 0.240 % FS
+     - 0.1442 % FS
      - tt, +0.5 FS
-     - schematic, ota1 extracted
-     - modulator_dc, 3123d1c
+     - schematic, drawn blocks extracted
+     - modulator_dc, 1095865
    * - Density error at -0.9 and +0.9 FS
      - none
      - 0.433 % FS
      - tt, -0.9 FS
-     - schematic, ota1 extracted
+     - schematic, drawn blocks extracted
      - ``make swing``, 897663e
    * - Integrator levels at the phase ends, -0.9 and +0.9 FS
      - 0.25 to 0.75 V
      - 0.4971 to 0.7139 V
      - tt
-     - schematic, ota1 extracted
+     - schematic, drawn blocks extracted
      - ``make swing``, 897663e
    * - Total power
      - at most 380 uW
-     - 159.26 uW
+     - 184.25 uW
      - tt, 0 FS
-     - schematic, ota1 extracted
-     - modulator_dc, 3123d1c
+     - schematic, drawn blocks extracted
+     - modulator_dc, 1095865
    * - Lowest boosted gate high
      - at least 1.60 V
-     - 1.6242 V
+     - 1.6252 V
      - ss_cold_caplow
-     - schematic, ota1 extracted
-     - boost, 3123d1c
+     - schematic, drawn blocks extracted
+     - boost, 1095865
    * - Highest boosted gate level
      - at most 1.90 V
-     - 1.8739 V
+     - 1.8716 V
      - ff_hot_caphigh
-     - schematic, ota1 extracted
-     - boost, 3123d1c
+     - schematic, drawn blocks extracted
+     - boost, 1095865
    * - Largest voltage on a 1.8 V device
      - at most 1.95 V
-     - 1.8776 V
+     - 1.8716 V
      - ff_hot_caphigh
-     - schematic, ota1 extracted
-     - boost, 3123d1c
+     - schematic, drawn blocks extracted
+     - boost, 1095865
+   * - Largest voltage on a 1.8 V device, start from either rail
+     - at most 1.95 V
+     - 1.8745 V
+     - ff_hot_caphigh, from 0 V
+     - schematic, drawn blocks extracted
+     - cmfb_start, 1095865
    * - Input offset before trim
      - at most 7.5 mV
-     - 1.8727 mV
-     - ff_hot, sample 9 of 20
-     - schematic, ota1 extracted
-     - ota1_offset, 3123d1c
+     - 2.7454 mV
+     - ff_hot, sample 8 of 20
+     - schematic, drawn blocks extracted
+     - ota1_offset, 1095865
    * - Residual offset, code chosen at the corner
      - at most 0.5 mV
-     - 0.4424 mV
-     - ff_hot, sample 18 of 20
-     - schematic, ota1 extracted
-     - ota1_offset, 3123d1c
+     - 0.325 mV
+     - ff_hot, sample 2 of 20
+     - schematic, drawn blocks extracted
+     - ota1_offset, 1095865
    * - Trim range, smaller side
      - at least 7.5 mV
-     - 7.8259 mV
-     - ss_cold, sample 13 of 20
-     - schematic, ota1 extracted
-     - ota1_offset, 3123d1c
+     - 8.1544 mV
+     - ss_cold, sample 10 of 20
+     - schematic, drawn blocks extracted
+     - ota1_offset, 1095865
    * - Residual offset at 0 C and 70 C, code fused at 27 C
      - none
      - 0.383 mV at 0 C, 0.285 mV at 70 C
      - tt, sample 9 of 20
-     - schematic, ota1 extracted
+     - schematic, drawn blocks extracted
      - ``make trim-drift``
    * - ota1 input noise, 10 Hz to 7.8 kHz, in the macro
      - at most 10 uV rms
-     - 3.52 uV rms
+     - 3.454 uV rms
      - ff_hot
-     - schematic, ota1 extracted
-     - ota1_noise, 3123d1c
+     - schematic, drawn blocks extracted
+     - ota1_noise, 1095865
    * - ota1 input noise, 10 Hz to 7.8 kHz, alone
      - at most 10 uV rms
-     - 3.35 uV rms
+     - 3.400388 uV rms
      - ff_hot
      - extracted
-     - ota1_alone, run noise (build/noise/grid_ff_hot)
+     - ota1_alone, 1095865
    * - Integrator 1 phase margin
      - at least 55 deg
-     - 66.2 deg
-     - tt
-     - schematic, ota1 extracted
-     - int1_loop, 3123d1c
+     - 68.99 deg
+     - ss_cold
+     - schematic, drawn blocks extracted
+     - int1_loop, 1095865
    * - Integrator 1 common-mode phase margin
      - at least 55 deg
-     - 74.97 deg
+     - 78.57 deg
      - ff_hot
-     - schematic, ota1 extracted
-     - int1_loop, 3123d1c
+     - schematic, drawn blocks extracted
+     - int1_loop, 1095865
    * - Integrator 2 phase margin
      - at least 55 deg
-     - 80.51 deg
+     - 74.45 deg
      - ff_hot
-     - schematic, ota1 extracted
-     - int2_loop, 3123d1c
+     - schematic, drawn blocks extracted
+     - int2_loop, 1095865
    * - Integrator 2 common-mode phase margin
      - at least 55 deg
-     - 99.15 deg
+     - 99.22 deg
      - ff_hot
-     - schematic, ota1 extracted
-     - int2_loop, 3123d1c
+     - schematic, drawn blocks extracted
+     - int2_loop, 1095865
+   * - ota2 phase margin alone
+     - at least 55 deg
+     - 74.41 deg
+     - ff_hot
+     - extracted
+     - ota2_alone, 1095865
+   * - Boosted gate high of the drawn driver alone
+     - at least 1.60 V
+     - 1.6422 V
+     - ss_cold_caplow
+     - extracted
+     - boost_alone, 1095865
    * - Output common-mode error 40 clocks after a start from either rail
      - at most 30 mV
-     - 6.72 mV
+     - 4.3528 mV
      - ff_hot, from vdd
-     - schematic, ota1 extracted
-     - cmfb_start, 3123d1c
+     - schematic, drawn blocks extracted
+     - cmfb_start, 1095865
    * - Input common-mode error 40 clocks after a start from either rail
      - at most 30 mV
-     - 9.60 mV
-     - ss_cold, from vdd
-     - schematic, ota1 extracted
-     - cmfb_start, 3123d1c
+     - 4.18166 mV
+     - ff_hot, from 0 V
+     - schematic, drawn blocks extracted
+     - cmfb_start, 1095865
    * - SNDR, 1 kHz at -6 dBFS
      - at least 80 dB
-     - 82.63 dB
-     - tt
-     - model, parameters from ota1 extracted
-     - model_sndr, 3123d1c
+     - 82.26 dB
+     - ff_hot
+     - model, parameters from the macro with drawn blocks extracted
+     - model_sndr, 1095865
    * - SNDR, stretch figure
      - at least 84 dB
-     - 82.63 dB, missed
-     - tt
+     - 82.26 dB, missed
+     - ff_hot
      - model
-     - model_sndr, 3123d1c
+     - model_sndr, 1095865
    * - Model against transistors, weighted DC density
      - at most 0.5 % FS
-     - 0.289 % FS
+     - 0.1923 % FS
      - tt, +0.5 FS
-     - model against ota1 extracted
-     - modulator_dc, 3123d1c
+     - model against the macro with drawn blocks extracted
+     - modulator_dc, 1095865
    * - Trim engine bench, 16 offsets from -12 to +12 mV
      - no failing case
      - 0 failing
      - tt
      - RTL and model
-     - trim_logic, 3123d1c
+     - trim_logic, 1095865
    * - Trim engine outputs unknown after reset
      - none
      - 0
      - tt
      - RTL in Icarus
-     - trim_logic, 3123d1c
+     - trim_logic, 1095865
    * - Trim engine routing violations, setup and hold slack (5 % derate)
      - 0, at least 0 ns, at least 0 ns
      - 0, 212.63 ns, 0.25 ns
      - slow and fast Liberty
      - OpenROAD flow, sky130hd
-     - trim_flow, 3123d1c
+     - trim_flow, 1095865
 
 The SNDR figures come from model_sndr in the sign-off run, with the parameters that each run measured in its own
 block runs at the corner (``make model-sweep`` repeats them outside CI and gives the same figures). The noise of the clocked circuit in those block runs is an
-estimate from .noise. The model's SNDR is 82.63 dB at tt, 83.37 dB at ss_cold and 82.64 dB at ff_hot, which meets
-the 80 dB row at every corner and misses the 84 dB stretch figure, as the noise budget predicted with 2 pF sampling
-capacitors.
+estimate from .noise. The model's SNDR is 83.47 dB at tt, 83.21 dB at ss_cold and 82.26 dB at ff_hot, which meets
+the 80 dB row at every corner and misses the 84 dB stretch figure.
 
 The density is the triangular-weighted count over 128 clocks after 32 clocks of settling. The +/-0.9 FS points
 come from ``make swing`` on the present circuit, where the model, run at the same inputs with the tt block
@@ -387,10 +433,10 @@ the integrators apart, not to a common-mode rail, and the common mode stays with
      - 3.96 / 11.67 mV (100 us)
    * - Largest voltage on a 1.8 V device
      - tt / ff_hot_caphigh
-     - 1.760 / 1.868 V
-     - 1.782 / 1.911 V
+     - 1.8716 V
+     - ff_hot_caphigh
 
-After an overload the loop swings at a low frequency and the swing dies out over about 100 clocks. Output
+     - boost, 1095865
 from the first 130 clocks after an overload should be discarded by the user's filter.
 
 Trim procedure

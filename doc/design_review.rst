@@ -197,3 +197,36 @@ node of cmfb_start. E1 to E5 are its findings.
      - The record's mean is taken off before the window, and noise is counted from bin 1 (30.5 Hz). The part
        from 10 to about 15 Hz is left out, at most about 1 % of the in-band noise (0.05 dB) by the power of bin 1.
      - ``model_sndr``; tests/test_spectrum.py (a tone in bins 1 to 7 counts as noise).
+   * - E6
+     - The first CI with 24 settling clocks in the loop benches found the broken common-mode loop of ota1 with
+       right-half-plane poles at ss_cold: the first stage's own common-mode loop rang near 90 kHz.
+     - medium
+     - The common-mode resistors from xp and xn to mid are twice as wide (0.84/1).
+     - ``int1_cm_phase_margin`` at ss_cold (87.57 deg in the clean-clone CI of fd55efc).
+
+Drawing ota2 and the clock-boost driver changed the loads of the boosted nets and of ota2's first stage. F1 and F2
+are what the extracted runs found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the drivers extracted, each boosted net carried the driver's output wiring (4.4 fF) on top of its
+       ballast, and g1 and g2 also ota2's switch wiring (6.9 and 6.4 fF). vboost_min fell to 1.6096 V at
+       ss_cold_caplow, 9.6 mV above the bound.
+     - high
+     - Every ballast gives up the drawn wiring on its net (g1 and g2 down to 7.5 and 8.6 fF).
+     - ``vboost_min``, ``vboost_max`` and ``device_stress`` at all five corners on the extracted drivers;
+       ``vboost_min_extracted`` of signoff/boost.toml.
+   * - F2
+     - Extraction took 11 degrees of ota2's margin (85.35 to 74.58 at tt), most of it from the first-stage output
+       trunks running beside each other and beside outp.
+     - medium
+     - Quiet trunks between the signal trunks, and the rows that touch xp and xn drawn first.
+     - ``int2_phase_margin_extracted`` of signoff/ota2.toml and ``int2_phase_margin`` on the extracted ota2.
