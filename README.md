@@ -69,9 +69,8 @@ commit, so the fault check of boostmod is not yet shown to pass.
 | trim_hold | at least 0 ns | 0.25 ns | tt | OpenROAD flow, sky130hd | trim_flow |
 | input_cm_startup | at most 30 mV | 4.18166 mV (6 values from 1.5802 to 4.1817) | ff_hot rail=0 | drawn blocks extracted | cmfb_start |
 
-The three planted faults of boostmod were all caught in the same run (their figures were not read again): the
-thin-oxide doubler by device_stress, the Cs1 unit-width typo by sndr and the trim engine's swapped keep decision by
-trim_bench. The 84 dB stretch figure is missed at every corner.
+In the same run the Cs1 unit-width typo was caught by sndr and the trim engine's swapped keep decision by
+trim_bench, and ota1's planted layout fault by its LVS. The thin-oxide doubler was not caught, as said above. The 84 dB stretch figure is missed at every corner.
 
 The operating-point benches (both loop benches, ota1_noise and ota1_offset) settle the clocked macro in a
 transient of their own and then solve a second deck without the eight boost drivers. There each boosted net is
