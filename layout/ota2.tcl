@@ -15,25 +15,6 @@ source [file join [file dirname [info script]] ota_parts.tcl]
 cellname create ota2
 load ota2
 
-# INPUT PAIR
-# Common centroid, 1a 2a over 2b 1b, with a dummy at each end of both rows and one n-well ring.
-proc input_pair {} {
-    global pair
-    dict with pair {}
-    set half_p [chain {tail xp} [expr {$fingers + 1}]]
-    set half_n [chain {tail xn} [expr {$fingers + 1}]]
-    set gate_p [lrepeat $fingers inp]
-    set gate_n [lrepeat $fingers inn]
-    set dummy [list pfet $w $l {vdd vdd} {vdd}]
-    set row_a [list $dummy \
-        [list pfet $w $l [concat [lreverse $half_p] [lrange $half_n 1 end]] [concat $gate_p $gate_n]] $dummy]
-    set row_b [list $dummy \
-        [list pfet $w $l [concat [lreverse $half_n] [lrange $half_p 1 end]] [concat $gate_n $gate_p]] $dummy]
-    set first [row $row_a nwell ring]
-    set second [row $row_b nwell ring]
-    ring n $first $second vdd
-}
-
 # FIRST-STAGE LOADS
 # The lower devices of both sides share a diffusion on vss in two rows, with the sides swapped in the
 # second row. The upper devices of each side share a strip, with the strips in ABBA order.
