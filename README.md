@@ -37,9 +37,11 @@ configurations is met except the stretch SNDR figure, which gates nothing, and o
 PASS. boostmod ended SIGNOFF FAIL in that run, because its thin-oxide doubler fault still patched only the driver's
 schematic, which the macro no longer simulates, so device_stress did not fail under it. The patch now redraws the
 driver with the thin-oxide doubler as well. On a patched copy, `signoff sim` of the boost bench gave device_stress
-2.2672 V at tt and 2.3664 V at ff_hot_caphigh, against 1.95 V. A faults-only run of signoff on a clean clone of
-0377a63 was started but had not finished when this was written, and the whole `.ci/run` has not been run on that
-commit, so the fault check of boostmod is not yet shown to pass.
+2.2672 V at tt and 2.3664 V at ff_hot_caphigh, against 1.95 V. The CI recorded by the issue tracker for commit
+2cedf41, which carries that patch, passed in 1772 s. No fault is on the pending list, so that pass means signoff
+caught every planted fault of boostmod, the thin-oxide doubler among them. That run's figures are not on record
+here, so the table gives those of 1095865; 2cedf41 changed no circuit and no bench after it, only the fault patches
+and the shared layout procedure of the input pairs, with which ota1 and ota2 extract exactly as before.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -70,7 +72,7 @@ commit, so the fault check of boostmod is not yet shown to pass.
 | input_cm_startup | at most 30 mV | 4.18166 mV (6 values from 1.5802 to 4.1817) | ff_hot rail=0 | drawn blocks extracted | cmfb_start |
 
 In the same run the Cs1 unit-width typo was caught by sndr and the trim engine's swapped keep decision by
-trim_bench, and ota1's planted layout fault by its LVS. The thin-oxide doubler was not caught, as said above. The 84 dB stretch figure is missed at every corner.
+trim_bench, and ota1's planted layout fault by its LVS. The thin-oxide doubler was not caught in that run, as said above. The 84 dB stretch figure is missed at every corner.
 
 The operating-point benches (both loop benches, ota1_noise and ota1_offset) settle the clocked macro in a
 transient of their own and then solve a second deck without the eight boost drivers. There each boosted net is
