@@ -20,7 +20,6 @@ RESULT = re.compile(r"^result case=(?P<case>\S+) offset_mv=(?P<offset>\S+) step_
                     r"noise_bound=(?P<noise_bound>\S+) verdict=(?P<verdict>PASS|FAIL) "
                     r"reason=(?P<reason>\S+)$", re.M)
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
-UNKNOWN_NAME = re.compile(r"^trim_reset: unknown (after reset|later in the run): (\S+)$", re.M)
 
 
 class BenchError(Exception):
@@ -43,12 +42,16 @@ def load_cases(path):
     for case in cases:
         if set(case) != {"name", "ota1_offset_mv", "seed"}:
             raise BenchError(f"{path}: a case needs exactly name, ota1_offset_mv and seed: {case}")
-        if not re.fullmatch(r"\w+", str(case["name"])) or case["name"] in names:
-            raise BenchError(f"{path}: case name {case['name']!r} is not a unique word")
+        add_name(path, case, names)
         if not isinstance(case["ota1_offset_mv"], (int, float)) or not isinstance(case["seed"], int):
             raise BenchError(f"{path}: case {case['name']} has a bad offset or seed")
-        names.add(case["name"])
     return model, cases
+
+
+def add_name(path, case, names):
+    if not re.fullmatch(r"\w+", str(case["name"])) or case["name"] in names:
+        raise BenchError(f"{path}: case name {case['name']!r} is not a unique word")
+    names.add(case["name"])
 
 
 def plusargs(model, case):
@@ -75,15 +78,16 @@ def largest_count_error(results):
     return max(results, key=lambda result: result["count_error"])
 
 
-def parse_reset(output):
+def parse_reset(output, bench="trim_reset"):
     counts = UNKNOWN.findall(output)
     if len(counts) != 1:
         raise BenchError(f"the reset test printed {len(counts)} unknown_outputs lines")
     count = int(counts[0])
-    names = sorted({name for _, name in UNKNOWN_NAME.findall(output)})
+    lines = re.findall(rf"(?m)^{bench}: unknown (after reset|later in the run): (\S+)$", output)
+    names = sorted({name for _, name in lines})
     if len(names) != count:
         raise BenchError(f"the reset test counts {count} unknown outputs but names {len(names)}")
-    return count, UNKNOWN_NAME.findall(output)
+    return count, lines
 
 
 def run(command, log, minutes):
@@ -100,6 +104,26 @@ def run(command, log, minutes):
     return output
 
 
+def compile_bench(sources, image, log):
+    run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], log, 2)
+
+
+def reset_test(sources, folder, bench):
+    image = folder / f"{bench}.vvp"
+    compile_bench(sources, image, folder / "reset_build.log")
+    return parse_reset(run(["vvp", "-n", str(image)], folder / "reset.log", 5), bench)
+
+
+def run_cases(image, cases, arguments, parse, folder):
+    """Every case through one compiled bench, PARALLEL at a time, in the order of the list."""
+    def one(case):
+        log = folder / f"case_{case['name']}.log"
+        return parse(run(["vvp", "-n", str(image), *arguments(case)], log, CASE_MINUTES), case["name"])
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        return list(pool.map(one, cases))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim_logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -107,22 +131,12 @@ def main():
         model, cases = load_cases(CASES)
 
         # RESET TEST
-        reset_image = folder / "trim_reset.vvp"
-        run(["iverilog", "-g2012", "-o", str(reset_image), str(ENGINE), str(RESET_BENCH)], folder / "reset_build.log", 2)
-        unknown, unknown_names = parse_reset(run(["vvp", "-n", str(reset_image)], folder / "reset.log", 5))
+        unknown, unknown_names = reset_test([ENGINE, RESET_BENCH], folder, "trim_reset")
 
         # SEARCH CASES
         bench_image = folder / "trim_bench.vvp"
-        run(["iverilog", "-g2012", "-o", str(bench_image), str(MODEL), str(ENGINE), str(TRIM_BENCH)],
-            folder / "bench_build.log", 2)
-
-        def one(case):
-            log = folder / f"case_{case['name']}.log"
-            return parse_result(run(["vvp", "-n", str(bench_image), *plusargs(model, case)], log, CASE_MINUTES),
-                                case["name"])
-
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            results = list(pool.map(one, cases))
+        compile_bench([MODEL, ENGINE, TRIM_BENCH], bench_image, folder / "bench_build.log")
+        results = run_cases(bench_image, cases, lambda case: plusargs(model, case), parse_result, folder)
     except BenchError as error:
         print(f"trim_logic: error: {error}", file=sys.stderr)
         return 1

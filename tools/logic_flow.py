@@ -8,9 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-CONFIG = Path("flow/trim_engine/config.mk")
-WORK = Path("build/trim_flow")
-STAGES = "sky130hd/trim_engine/base"
+DESIGNS = ("trim_engine", "sinc3")
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 FLOW_MINUTES = 25
@@ -84,9 +82,20 @@ def read(path):
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
 
 
-def figures(work):
-    reports, logs = work / "reports" / STAGES, work / "logs" / STAGES
-    check_setup(read(logs / "6_report.log"), read(work / "results" / STAGES / "6_final.sdc"))
+def stages(design):
+    return f"sky130hd/{design}/base"
+
+
+def cell_area(metrics):
+    area = metrics.get("finish__design__instance__area")
+    if not isinstance(area, (int, float)) or isinstance(area, bool) or not area > 0:
+        raise FlowError(f"the final metrics lack a cell area (finish__design__instance__area is {area!r})")
+    return float(area)
+
+
+def figures(work, design):
+    reports, logs = work / "reports" / stages(design), work / "logs" / stages(design)
+    check_setup(read(logs / "6_report.log"), read(work / "results" / stages(design) / "6_final.sdc"))
     try:
         route = json.loads(read(logs / "5_2_route.json"))
         final = json.loads(read(logs / "6_report.json"))
@@ -99,18 +108,23 @@ def figures(work):
         metric = final.get(f"finish__timing__{name}__ws")
         if not isinstance(metric, (int, float)) or abs(metric - path[2]) > 0.01:
             raise FlowError(f"the {name} slack of the report ({path[2]} ns) and of the metrics ({metric}) differ")
-    return route_violations(route), setup, hold
+    return route_violations(route), setup, hold, cell_area(final)
 
 
-def main():
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in DESIGNS:
+        print(f"usage: logic_flow.py {'|'.join(DESIGNS)}", file=sys.stderr)
+        return 1
+    design = arguments[0]
     try:
         flow_home = os.environ.get("FLOW_HOME")
         if not flow_home or not Path(flow_home, "Makefile").is_file():
             raise FlowError("FLOW_HOME does not name the flow's folder")
-        work = WORK.resolve()
+        work = Path(f"build/{design}_flow").resolve()
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
-        command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG.resolve()}", f"WORK_HOME={work}", "NUM_CORES=1"]
+        config = Path(f"flow/{design}/config.mk").resolve()
+        command = ["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", "NUM_CORES=1"]
         before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
         try:
             done = subprocess.run(command, capture_output=True, text=True, timeout=FLOW_MINUTES * 60)
@@ -120,9 +134,9 @@ def main():
         (work / "flow.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise FlowError(f"the flow failed (exit code {done.returncode}); see {work / 'flow.log'}")
-        violations, setup, hold = figures(work)
+        violations, setup, hold, area = figures(work, design)
     except FlowError as error:
-        print(f"trim_flow: error: {error}", file=sys.stderr)
+        print(f"{design} flow: error: {error}", file=sys.stderr)
         return 1
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"* ORFS sky130hd, corners {' and '.join(CORNERS)}, 5 % derate: {wall:.0f} s wall, {cpu:.0f} s CPU")
@@ -131,8 +145,9 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup[2]:.3f}")
     print(f"hold_slack_ns = {hold[2]:.3f}")
+    print(f"area_um2 = {area:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

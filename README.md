@@ -203,7 +203,7 @@ trim_logic (tools/trim_logic.py) runs the self-checking testbench tb/trim_bench.
 for 18 named offsets from -12 to +12 mV (tests/cases/trim_logic.toml, with the model parameters of a tt block
 run), and the Icarus reset test tb/trim_reset.sv. A case fails when its residual exceeds half a step plus the count
 noise (113 uV of integrator 1 change over a count and four standard deviations of the averaged noise). trim_flow
-(tools/trim_flow.py) runs the kit's stock OpenROAD flow for sky130hd from flow/trim_engine/ with a 500 ns clock,
+(tools/logic_flow.py trim_engine) runs the kit's stock OpenROAD flow for sky130hd from flow/trim_engine/ with a 500 ns clock,
 CORNERS = slow fast and a 5 % derate. No sky130_fd_sc_hd Liberty covers 1.14 V, so the slow corner is the kit's
 lowest-voltage view (ss_n40C_1v28).
 
