@@ -720,3 +720,23 @@ ota1_offset took ten minutes a sample with the drawn drivers
   is what failed in this circuit of two drivers, ota1 and its bias. ota1_offset now settles with the sparse solver
   (samples 1 and 2 at ss_cold and ff_hot: 46 to 52 CPU-s each). The whole-macro benches, which include all eight
   drivers, ran at their usual speed with KLU in the same CI run (modulator_dc and boost), and keep it.
+
+Decimator words unknown for the rest of the reset test
+  The first run of tb/sinc3_reset.sv left every bit of word unknown after the first reset. Its LFSR began to
+  drive dout only with the first clock after rst_n rose, so the first falling edge took an unknown bit into
+  integrator 1, and an integrator keeps every bit it has taken until the next reset. The test now drives dout from
+  the start of each reset, and the decimator's datasheet section states that dout must be driven from the first
+  falling edge after reset.
+
+Icarus warned on the decimator's output mux
+  Icarus printed "sorry: constant selects in always_* processes are not fully supported" for the case statement
+  that picks the bits of comb3 for each ratio. The mux is now a continuous assignment, which Icarus and
+  yosys/slang both take without a message.
+
+Mean of the decimated words against a bound of noise alone
+  The first bound on the mean of the settled words at a DC input held only the quantization of integrator 1 and
+  the averaged noise, 0.0875 % FS at R = 512, and r512_minus_0p9 read 0.0866 % FS. The words matched the
+  convolution exactly, so the error is the model's. A probe of the model at -0.9 FS put the bit mean
+  0.086 % FS above the input, 0.062 % FS of it from the resonator (Cg/Cs1 times the -40 mV mean of integrator 2)
+  and about 0.025 % FS from the leak of integrator 1. The bound now also allows Cg/Cs1 times the differential
+  peak of integrator 2, 0.31 % FS.

@@ -193,11 +193,11 @@ module sinc3_bench;
     if (strobes != due_words) fail($sformatf("%0d strobes for %0d settled words", strobes, due_words));
 
     // MEAN AT A DC INPUT
-    // The resonator moves the modulator's DC level by Cg/Cs1 times the mean of integrator 2, up to 0.09 % FS at
-    // 0.9 FS in the model, so the bound takes Cg/Cs1 times its differential peak. The mean of N words weighs
-    // the bits with a flat top of 1 / (N R), so the quantization adds at most Ci1/Cs1 times twice the
-    // differential swing of integrator 1 over N R clocks. Four standard deviations of the averaged kT/C,
-    // OTA1 white and OTA1 1/f noise come on top.
+    // The model's DC level moves by Cg/Cs1 times the mean of integrator 2 through the resonator and a little more
+    // through ota1's finite gain, together about 0.09 % FS at 0.9 FS. The bound allows Cg/Cs1 times the differential
+    // peak of integrator 2 (0.31 % FS) for both. The mean of N words weighs the bits with a flat top of 1 / (N R),
+    // so the quantization adds at most Ci1/Cs1 times twice the differential swing of integrator 1 over N R clocks.
+    // Four standard deviations of the averaged kT/C, OTA1 white and OTA1 1/f noise come on top.
     mean_text = "none";
     bound_text = "none";
     if (dc_case) begin
