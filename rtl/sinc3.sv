@@ -42,8 +42,8 @@ module sinc3 (
   assign comb3 = comb2 - delay3;
 
   // OUTPUT FORMAT
-  // comb3 is the sum S of R^3 weighted bits, 0 to R^3, and S 2^(24 - 3 log2 R) - 2^23 is the word. The scaled
-  // sum runs from 0 to 2^24, so the subtraction is an inversion of bit 23 and only all ones saturates.
+  // comb3 is the sinc3 sum S of the bits, from 0 to R^3, and the word is S 2^(24 - 3 log2 R) - 2^23. The scaled
+  // sum runs from 0 to 2^24, so the subtraction inverts bit 23 and only all ones saturates.
   logic [24:0] scaled;
   logic [23:0] formatted;
 

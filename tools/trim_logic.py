@@ -115,7 +115,6 @@ def reset_test(sources, folder, bench):
 
 
 def run_cases(image, cases, arguments, parse, folder):
-    """Every case through one compiled bench, PARALLEL at a time, in the order of the list."""
     def one(case):
         log = folder / f"case_{case['name']}.log"
         return parse(run(["vvp", "-n", str(image), *arguments(case)], log, CASE_MINUTES), case["name"])
