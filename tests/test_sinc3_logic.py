@@ -153,3 +153,22 @@ def test_early_strobe_fails(tmp_path):
     case = {"name": "probe", "ratio": 64, "words": 6, "vin_fs": 0.1, "seed": 5}
     result = decimate(tmp_path, case, decimator)
     assert result["verdict"] == "FAIL" and any("before the word settled" in line for line in result["lines"])
+
+
+def test_a_run_that_cannot_start_is_an_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sinc3_logic, "CASES", tmp_path / "none.toml")
+    assert sinc3_logic.main() == 1
+    output = capsys.readouterr()
+    assert "failures =" not in output.out and "sinc3_logic: error:" in output.err
+
+
+def test_a_bench_that_crashes_is_an_error(tmp_path, monkeypatch, capsys):
+    bench = tmp_path / "bench.sv"
+    bench.write_text("module sinc3_bench;\n  initial $fatal(1, \"sinc3_bench: stopped\");\nendmodule\n")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sinc3_logic, "BENCH", bench)
+    assert sinc3_logic.main() == 1
+    assert "failures =" not in capsys.readouterr().out
