@@ -161,8 +161,8 @@ sinc3_logic (tools/sinc3_logic.py) runs two Icarus testbenches:
 
 The cases (tests/cases/sinc3_logic.toml) are DC inputs from -0.9 to +0.9 FS at every ratio, a 1 kHz tone at
 -6 dBFS at R = 128, and changes of ratio from 128 to 64 and from 256 to 512 in the middle of a run, 590 words in
-all. ``signoff sim signoff/boostmod.toml sinc3_logic --out build/sinc3/logic`` at commit e579f38 (RTL and model in
-Icarus) gave:
+all. ``signoff sim signoff/boostmod.toml sinc3_logic --out build/sinc3/logic_final`` at commit d01bd7d (RTL and model
+in Icarus) gave the same figures as at e579f38:
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +252,9 @@ match the convolution exactly. A probe of the model over 100,000 clocks at -0.9 
 above the input, of which 0.062 % FS is the resonator (Cg/Cs1 times the mean of integrator 2, -40 mV) and about
 0.025 % FS the leak of integrator 1 through ota1's finite gain.
 
-The planted fault tests/faults/sinc3_integrator_one_bit_short.patch declares the third integrator one bit short.
-On a patched copy, the same run gave 22 failures (9 in r512_minus_0p9, 8 in r512_plus_0p3 and 5 in the 512 part
-of r256_to_r512), and every other case passed, because only the 512 mode reads bit 27 of the comb output.
+The planted fault tests/faults/sinc3_integrator_one_bit_short.patch declares the third integrator one bit short. On
+a patched copy of d01bd7d, the same run gave 22 failures (9 in r512_minus_0p9, 8 in r512_plus_0p3 and 5 in the 512
+part of r256_to_r512), and every other case passed, because only the 512 mode reads bit 27 of the comb output.
 
 Flow
 ----
