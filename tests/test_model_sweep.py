@@ -66,5 +66,8 @@ def test_sndr_follows_the_level(tmp_path):
         pytest.fail("Icarus Verilog is not on the PATH")
     _, values, _ = model_sweep.parameters_from_log(CASES / "run" / "command.log")
     rows = model_sweep.sweep(values, tmp_path, levels=[-46.0, -6.0])
-    assert [level for level, _, _ in rows] == [-46.0, -6.0]
+    assert [level for level, _, _, _ in rows] == [-46.0, -6.0]
     assert rows[1][1] - rows[0][1] == pytest.approx(40.0, abs=4.0)
+    # the decimated words follow the level too, and the sinc3 leaves no less SNDR than the bitstream had
+    assert rows[1][2] - rows[0][2] == pytest.approx(40.0, abs=4.0)
+    assert rows[1][2] > rows[1][1] - 1.0

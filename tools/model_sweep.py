@@ -8,12 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
+import decimate
 import model
 import spectrum
 
 LEVELS_DBFS = [-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -10.0, -6.0, -3.0, -1.0, 0.0]
 SPECTRUM_DBFS = -6.0
 SEED = 20261
+RATIO = 128
 HEADING = re.compile(r"(?m)^\* model parameters at (\S+), with their sources:$")
 PARAMETER = re.compile(r"(?m)^\*\s+(\w+)\s+(\S+) \S+\s+\((.+)\)\s*$")
 
@@ -77,14 +79,17 @@ def tone_record(parameters, folder, level_dbfs, seed=SEED):
 
 
 def sweep(parameters, folder, levels=LEVELS_DBFS, seed=SEED):
-    """[(level in dBFS, SNDR in dB, model CPU s)]; a level whose record holds no tone is a failure."""
+    """[(level in dBFS, SNDR in dB, SNDR of the RTL decimator's words at R = 128 in dB, model CPU s)]; a level whose
+    record holds no tone is a failure."""
     rows = []
     for level in levels:
         try:
             run, _, result = tone_record(parameters, folder, level, seed)
-        except (model.ModelError, spectrum.SpectrumError) as error:
+            words = decimate.decimate(Path(folder) / "tone.bits", RATIO, folder)
+            decimated = decimate.tone_sndr(words, RATIO, result.tone_hz, model.TONE_POINTS)
+        except (model.ModelError, spectrum.SpectrumError, decimate.DecimateError) as error:
             raise SweepError(f"at {level:g} dBFS: {error}") from None
-        rows.append((level, result.sndr_db, run.cpu_s))
+        rows.append((level, result.sndr_db, decimated.sndr_db, run.cpu_s))
     return rows
 
 
@@ -122,17 +127,19 @@ def main(argv=None):
         corner, values, sources = exact_parameters(args.run)
         Path(args.folder).mkdir(parents=True, exist_ok=True)
         print(f"* model at {corner}, parameters from {args.run}, seed {SEED}, {model.TONE_SETTLE} settling clocks "
-              f"then {model.TONE_POINTS} analysed, tone near 1 kHz")
+              f"then {model.TONE_POINTS} analysed, tone near 1 kHz; the decimated figure is of the last "
+              f"{model.TONE_POINTS // RATIO} words of rtl/sinc3.sv at R = {RATIO}")
         for name, value in values.items():
             print(f"*   {name} = {value:.6g} {model.PARAMETERS[name]} ({sources[name]})")
         rows = sweep(values, args.folder)
-        for level, sndr, cpu in rows:
-            print(f"model_sweep {corner} level_dbfs={level:g}: sndr_db={sndr:.2f}, cpu_s={cpu:.1f}")
+        for level, sndr, decimated, cpu in rows:
+            print(f"model_sweep {corner} level_dbfs={level:g}: sndr_db={sndr:.2f}, sndr_decimated_db={decimated:.2f}, "
+                  f"cpu_s={cpu:.1f}")
         if args.plot:
             sndr = plot(values, args.folder, f"model output spectrum, {corner}, parameters from {args.name or args.run}",
                         args.plot)
             print(f"* spectrum at {SPECTRUM_DBFS:g} dBFS written to {args.plot}, SNDR {sndr:.2f} dB")
-    except (SweepError, model.ModelError, spectrum.SpectrumError) as error:
+    except (SweepError, model.ModelError, spectrum.SpectrumError, decimate.DecimateError) as error:
         print(f"model_sweep: error: {error}", file=sys.stderr)
         return 1
     return 0
