@@ -720,3 +720,25 @@ ota1_offset took ten minutes a sample with the drawn drivers
   is what failed in this circuit of two drivers, ota1 and its bias. ota1_offset now settles with the sparse solver
   (samples 1 and 2 at ss_cold and ff_hot: 46 to 52 CPU-s each). The whole-macro benches, which include all eight
   drivers, ran at their usual speed with KLU in the same CI run (modulator_dc and boost), and keep it.
+
+Three ota1 changes for the SNDR stretch left the figure within its seed spread
+  The stretch asks for 84 dB. With ota1's own noise taken out of the model (tt parameters of the clean-clone CI of
+  1095865, three seeds of 2^18 clocks each) the model gives 84.2 dB, so ota1 alone could at most reach the stretch
+  at tt. A .noise run of ota1 in its phase-2 network at tt put 46 % of the white output noise in the lower load
+  devices, 37 % in the input pair and 11 % in the upper load devices. Three changes were drawn and extracted, and
+  each was read with model_sndr (seed 20261) and with three seeds of 2^18 clocks:
+
+  ==========================================  ===============  =========================  =========================
+  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
+  ==========================================  ===============  =========================  =========================
+  none (1095865)                              9.13 MHz         83.47 / 83.21 / 82.26       83.14 / 83.69 / 82.69
+  Cc doubled to 7.7 pF                        8.51 MHz         83.41 / - / 82.20           83.22 / - / 82.62
+  tail 10 to 14 fingers, xm7 12 to 17         12.5 MHz         82.65 / 83.87 / 83.42       83.29 / 83.72 / 82.41
+  both                                        12.6 MHz         83.25 / 84.29 / 82.53       83.18 / 83.85 / 82.59
+  ==========================================  ===============  =========================  =========================
+
+  The Miller capacitor returns to the load tap, so doubling it moved ota1's unity-gain frequency by only 7 %, and
+  the sampled white noise (the density times the closed-loop noise bandwidth) hardly moved. A 40 % larger tail
+  current lowered the white density by 27 % but raised the unity-gain frequency by 37 %, so the sampled noise
+  stayed the same, for 38 uW more. No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
+  three seeds), and none was kept. The single-seed figure of the sndr rows moves by up to 0.8 dB between seeds.
