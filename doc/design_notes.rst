@@ -740,6 +740,6 @@ Three ota1 changes for the SNDR stretch left the figure within its seed spread
   The Miller capacitor returns to the load tap, so doubling it moved ota1's unity-gain frequency by only 7 %, and
   the sampled white noise (the density times the closed-loop noise bandwidth) hardly moved. A 40 % larger tail
   current lowered the white density by 27 % but raised the unity-gain frequency by 37 %, so the sampled noise
-  stayed the same, for 38 uW more. No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
+  stayed the same, at an estimated 38 uW more (the added fingers' currents at 1.8 V). No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
   three seeds), and none was kept. The single-seed figure of the sndr rows spans 82.76 to 83.78 dB over nine seeds
   at tt (2^16 clocks each, the same parameters).
