@@ -740,3 +740,25 @@ Mean of the decimated words against a bound of noise alone
   0.086 % FS above the input, 0.062 % FS of it from the resonator (Cg/Cs1 times the -40 mV mean of integrator 2)
   and about 0.025 % FS from the leak of integrator 1. The bound now also allows Cg/Cs1 times the differential
   peak of integrator 2, 0.31 % FS.
+Three ota1 changes for the SNDR stretch left the figure within its seed spread
+  The stretch asks for 84 dB. With ota1's own noise taken out of the model (tt parameters of the clean-clone CI of
+  1095865, three seeds of 2^18 clocks each) the model gives 84.2 dB, so ota1 alone could at most reach the stretch
+  at tt. A .noise run of ota1 in its phase-2 network at tt put 46 % of the white output noise in the lower load
+  devices, 37 % in the input pair and 11 % in the upper load devices. Three changes were drawn and extracted, and
+  each was read with model_sndr (seed 20261) and with three seeds of 2^18 clocks:
+
+  ==========================================  ===============  =========================  =========================
+  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
+  ==========================================  ===============  =========================  =========================
+  none (1095865)                              9.13 MHz         83.47 / 83.21 / 82.26       83.14 / 83.69 / 82.69
+  Cc doubled to 7.7 pF                        8.51 MHz         83.41 / - / 82.20           83.22 / - / 82.62
+  tail 10 to 14 fingers, xm7 12 to 17         12.5 MHz         82.65 / 83.87 / 83.42       83.29 / 83.72 / 82.41
+  both                                        12.6 MHz         83.25 / 84.29 / 82.53       83.18 / 83.85 / 82.59
+  ==========================================  ===============  =========================  =========================
+
+  The Miller capacitor returns to the load tap, so doubling it moved ota1's unity-gain frequency by only 7 %, and
+  the sampled white noise (the density times the closed-loop noise bandwidth) hardly moved. A 40 % larger tail
+  current lowered the white density by 27 % but raised the unity-gain frequency by 37 %, so the sampled noise
+  stayed the same, at an estimated 38 uW more (the added fingers' currents at 1.8 V). No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
+  three seeds), and none was kept. The single-seed figure of the sndr rows spans 82.76 to 83.78 dB over nine seeds
+  at tt (2^16 clocks each, the same parameters).
