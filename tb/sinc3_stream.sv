@@ -62,6 +62,14 @@ module sinc3_stream;
       bits++;
     end
     if (bits == 0) $fatal(1, "sinc3_stream: %s holds no bits", bits_path);
+
+    // A word holds the bits up to three falling edges before its strobe, so three more edges, with the last bit
+    // held, bring out every word whose bits were all in the file.
+    repeat (3) begin
+      #(PERIOD_NS / 4.0) clk = 1'b1;
+      #(PERIOD_NS / 2.0) clk = 1'b0;
+      #(PERIOD_NS / 4.0);
+    end
     #(PERIOD_NS / 4.0) clk = 1'b1;
     #1 $fclose(words_file);
     $display("sinc3_stream: bits %0d", bits);

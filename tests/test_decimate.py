@@ -9,7 +9,9 @@ def sinc3_reference(bits, ratio):
     """Every settled word of a sinc3 at ratio, by direct convolution of the bits taken as +/-1."""
     response = np.convolve(np.convolve(np.ones(ratio), np.ones(ratio)), np.ones(ratio))
     full = np.convolve(2 * np.asarray(bits) - 1, response) / ratio ** 3
-    ends = np.arange(decimate.UNSETTLED, len(bits) // ratio) * ratio + ratio - 1
+    # a strobe at falling edge t, from the third decimation on, holds the bits of edges t - 3R to t - 3
+    strobes = np.arange(decimate.UNSETTLED + 1, (len(bits) + decimate.LATENCY - 1) // ratio + 1) * ratio
+    ends = strobes - decimate.LATENCY
     return full[ends]
 
 

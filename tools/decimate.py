@@ -13,7 +13,8 @@ SOURCES = [ROOT / "rtl" / "sinc3.sv", ROOT / "tb" / "sinc3_stream.sv"]
 PROGRAM = "sinc3_stream.vvp"
 RATIOS = {64: 0, 128: 1, 256: 2, 512: 3}
 FULL_SCALE = 2 ** 23
-UNSETTLED = 2                  # words whose impulse response reaches back past the start
+LATENCY = 3                    # falling edges from a word's last bit to its strobe
+UNSETTLED = 2                  # decimations whose words reach back past the start
 
 
 class DecimateError(Exception):
@@ -90,8 +91,8 @@ def decimate(bits_path, ratio, folder, name="decimated", minutes=10):
         raise DecimateError("the decimator run did not report its bit count")
     words = read_words(words_path)
     bits = int(counted[0])
-    expected = bits // ratio - UNSETTLED
-    if abs(words.size - expected) > 1:
+    expected = (bits + LATENCY - 1) // ratio - UNSETTLED
+    if words.size != expected:
         raise DecimateError(f"{words.size} valid words from {bits} bits at R = {ratio}, against {expected} expected")
     return words / FULL_SCALE
 
