@@ -207,6 +207,50 @@ noise (113 uV of integrator 1 change over a count and four standard deviations o
 CORNERS = slow fast and a 5 % derate. No sky130_fd_sc_hd Liberty covers 1.14 V, so the slow corner is the kit's
 lowest-voltage view (ss_n40C_1v28).
 
+## Decimator
+
+rtl/sinc3.sv (module sinc3) turns dout into words with a third-order CIC filter. Its three integrators run at the
+2 MHz clock on dout taken as 0 or 1, and its three combs at the word rate. Every register runs on the falling edge
+of clk, like the trim engine's. The integrators and combs are 28 bits wide, the growth 3 log2(512) + 1 of the
+largest ratio, and wrap modulo 2^28, which the combs undo.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | the macro clock |
+| rst_n | input | 1 | asynchronous reset, active low; word and valid go to 0 |
+| dout | input | 1 | the macro's bitstream, driven from the first falling edge after reset |
+| ratio | input | 2 | decimation ratio R: 0 = 64, 1 = 128, 2 = 256, 3 = 512 |
+| word | output | 24, signed | word / 2^23 is vin / vref in every mode, rounded down; +2^23 saturates to 2^23 - 1 |
+| valid | output | 1 | high from one falling edge to the next for each settled word |
+
+A word strobed at falling edge t holds the bits of the edges t - 3R to t - 3, so its latency is 3 clocks and its
+group delay (3R + 3)/2 clocks. The first decimation is the first falling edge after reset, or any edge that sees a
+new ratio, and words are strobed from the third decimation after it on, so no word is marked valid before its
+whole impulse response of 3R - 2 bits was taken at the new ratio (the first comes 3R clocks after the restart).
+The figures below come from the sinc3 response |sin(pi f R/fs) / (R sin(pi f/fs))|^3 (tools/sinc3_response.py),
+and the alias attenuation is the smallest over the bands k fs/R +/- 7.8 kHz that fold into the 7.8 kHz band.
+
+| R | Word rate | Droop at 1 kHz | Droop at fs/(2R) | Alias attenuation | Group delay |
+|---|---|---|---|---|---|
+| 64 | 31.25 kHz | -0.044 dB | -11.76 dB | 31.4 dB | 48.75 us |
+| 128 | 15.625 kHz | -0.176 dB | -11.77 dB | 11.8 dB | 96.75 us |
+| 256 | 7.8125 kHz | -0.706 dB | -11.77 dB | 0 dB (the band folds onto itself) | 192.75 us |
+| 512 | 3.90625 kHz | -2.872 dB | -11.77 dB | 0 dB (the band folds onto itself) | 384.75 us |
+
+At R = 128 the band just above 7.8 kHz folds onto the top of the signal band with 11.8 dB of attenuation, so the
+user's logic should filter the words again if the top of the band is used. R = 256 and 512 are for signals within
+their own band edge.
+
+sinc3_logic (tools/sinc3_logic.py) runs tb/sinc3_bench.sv, the decimator on the model's bitstream with the trim
+bench's typical parameters, in 12 cases (tests/cases/sinc3_logic.toml): DC inputs from -0.9 to +0.9 FS at every
+ratio, a 1 kHz tone at -6 dBFS and two changes of ratio in the middle of a run. Every strobed word must equal the
+direct convolution of the bits with the sinc3 taps, which the bench computes itself, and a strobe too early, a
+missed strobe or a word that changes between strobes is a failure. tb/sinc3_reset.sv counts unknown outputs after
+reset. sinc3_flow runs the kit's stock OpenROAD flow from flow/sinc3/ with the trim engine's settings, through the
+same script as trim_flow (tools/logic_flow.py). model_sndr passes the model's bitstream of the -6 dBFS tone through
+rtl/sinc3.sv at R = 128 (tb/sinc3_stream.sv) and prints the SNDR of the last 512 words, 10 Hz to 7.8 kHz, as
+sndr_decimated_db. The datasheet has the word format of each mode and the bench and flow figures.
+
 ## Use
 
 On a fresh machine with the tools of this workplace (ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff`):
@@ -259,8 +303,8 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | layout/ | the Magic scripts that draw ota1, ota2 and the boost driver, the row and trunk procedures they share, the parts common to both OTAs, and the plot script |
 | benches/ | plain ngspice decks and the bench harness (source impedances and loads of the plan) |
 | model/ | the real-number model of the modulator and its stimulus testbench |
-| rtl/, tb/, flow/ | the trim engine, its Icarus testbenches and its OpenROAD design files |
-| tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search, block parameters, model runs, spectrum, trim benches and flow) |
+| rtl/, tb/, flow/ | the trim engine and the sinc3 decimator, their Icarus testbenches and their OpenROAD design files |
+| tools/ | command benches and measurement code (density, device stress, boost levels, loop gain, trim search, block parameters, model runs, spectrum, trim and decimator benches, the logic flow and the decimator's response) |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, recorded runs and plots |
