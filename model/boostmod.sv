@@ -27,7 +27,13 @@ module boostmod_model (
     real a0_1, a0_2, tau1_s, tau2_s, slew1_vps, slew2_vps, phase_s;
     real ota1_white_v2hz, ota1_flicker_v2, ota1_unity_hz, ota2_white_v2hz;
     real ota1_offset_v, trim_step_v, comparator_offset_v;
+    real k2_1, k3_1, k2_2, k3_2;                  // gain curve, A(y) = a0 (1 - k2 y - k3 y^2)
+    real limit1_high_v, limit1_low_v, limit2_high_v, limit2_low_v;
     longint unsigned seed;
+
+    // NOISE TERMS
+    // Each is 1 or 0. A term left out is still drawn, so the others see the same draws.
+    real ktc_on = 1.0, ota1_white_on = 1.0, ota1_flicker_on = 1.0, ota2_white_on = 1.0;
 
     // LOOP STATE
     real y1 = 0.0, y2 = 0.0;                      // differential integrator outputs after phase 2 (V)
@@ -36,7 +42,8 @@ module boostmod_model (
     longint unsigned clocks = 0;
 
     // DERIVED COEFFICIENTS
-    real beta1, beta2, leak1, leak2, gain1, gain2, decay1, decay2;
+    real beta1, beta2, decay1, decay2;
+    real held1, held2;                            // (Ci + Cp) / Ci
     real ktc1, ktc2;                              // rms kT/C charge a clock over the integrating capacitor (V)
     real ota1_sigma, ota2_sigma;                  // rms sampled OTA white noise a clock (V)
     real flicker_scale, flicker_direct;
@@ -152,6 +159,14 @@ module boostmod_model (
         load("ota1_offset_v", ota1_offset_v);
         load("trim_step_v", trim_step_v);
         load("comparator_offset_v", comparator_offset_v);
+        load("k2_1", k2_1);
+        load("k3_1", k3_1);
+        load("k2_2", k2_2);
+        load("k3_2", k3_2);
+        load("limit1_high_v", limit1_high_v);
+        load("limit1_low_v", limit1_low_v);
+        load("limit2_high_v", limit2_high_v);
+        load("limit2_low_v", limit2_low_v);
         if (!$value$plusargs("seed=%d", seed))
             $fatal(1, "boostmod_model: plusarg +seed= is missing");
 
@@ -171,15 +186,19 @@ module boostmod_model (
         if (temp_c < -273.15 || cg_f < 0.0 || cp1_f < 0.0 || cp2_f < 0.0 || ota1_white_v2hz < 0.0 ||
             ota1_flicker_v2 < 0.0 || ota2_white_v2hz < 0.0)
             $fatal(1, "boostmod_model: a temperature, capacitance or noise density is out of range");
+        if (!(limit1_low_v < 0.0 && limit1_high_v > 0.0 && limit2_low_v < 0.0 && limit2_high_v > 0.0))
+            $fatal(1, "boostmod_model: each output's limits must lie either side of zero");
 
-        // Finite gain. Charge balance at the OTA input in phase 2, with the input error at -y/A, gives
-        // y(n) (1 + 1/(A beta)) = y(n-1) (1 + (Ci + Cp)/(A Ci)) + charge / Ci.
+        if ($test$plusargs("no_ktc")) ktc_on = 0.0;
+        if ($test$plusargs("no_ota1_white")) ota1_white_on = 0.0;
+        if ($test$plusargs("no_ota1_flicker")) ota1_flicker_on = 0.0;
+        if ($test$plusargs("no_ota2_white")) ota2_white_on = 0.0;
+
+        // Feedback factors for the charge balance of each clock
         beta1 = ci1_f / (ci1_f + cp1_f + cs1_f + cg_f);
         beta2 = ci2_f / (ci2_f + cp2_f + cs2a_f + cs2b_f);
-        gain1 = 1.0 / (1.0 + 1.0 / (a0_1 * beta1));
-        gain2 = 1.0 / (1.0 + 1.0 / (a0_2 * beta2));
-        leak1 = gain1 * (1.0 + (ci1_f + cp1_f) / (a0_1 * ci1_f));
-        leak2 = gain2 * (1.0 + (ci2_f + cp2_f) / (a0_2 * ci2_f));
+        held1 = (ci1_f + cp1_f) / ci1_f;
+        held2 = (ci2_f + cp2_f) / ci2_f;
         decay1 = $exp(-phase_s / tau1_s);
         decay2 = $exp(-phase_s / tau2_s);
 
@@ -253,13 +272,14 @@ module boostmod_model (
     always @(posedge clk) begin
         bit  decision;
         real dac, error1, error2, white, target1, target2, next_y1, next_y2;
+        real charge1, charge2, last_gain1, last_gain2, leak1, leak2, gain1, gain2;
 
         decision = (y2 + comparator_offset_v > 0.0);
         dout <= #5 decision;
         dac = decision ? vref_v : -vref_v;
 
         // OTA input errors in phase 2
-        error1 = ota1_offset_v + (trim[4] ? -trim_step_v : trim_step_v) * trim[3:0] + draw(ota1_sigma);
+        error1 = ota1_offset_v + (trim[4] ? -trim_step_v : trim_step_v) * trim[3:0] + ota1_white_on * draw(ota1_sigma);
         if (ota1_flicker_v2 > 0.0) begin
             white = flicker_scale * next_gaussian();
             branch0 = pole0 * branch0 + white;
@@ -270,19 +290,39 @@ module boostmod_model (
             branch5 = pole5 * branch5 + white;
             branch6 = pole6 * branch6 + white;
             branch7 = pole7 * branch7 + white;
-            error1 += flicker_direct * white + weight0 * branch0 + weight1 * branch1 + weight2 * branch2
-                      + weight3 * branch3 + weight4 * branch4 + weight5 * branch5 + weight6 * branch6
-                      + weight7 * branch7;
+            error1 += ota1_flicker_on * (flicker_direct * white + weight0 * branch0 + weight1 * branch1
+                                         + weight2 * branch2 + weight3 * branch3 + weight4 * branch4
+                                         + weight5 * branch5 + weight6 * branch6 + weight7 * branch7);
         end
-        error2 = draw(ota2_sigma);
+        error2 = ota2_white_on * draw(ota2_sigma);
 
-        // Phase 1 samples, then the phase 2 charge transfer and settling
-        target1 = leak1 * y1 + gain1 * ((cs1_f * ((test ? 0.0 : vin) - dac) - cg_f * y2) / ci1_f + draw(ktc1)
-                                        + error1 / beta1 - (ci1_f + cp1_f) / ci1_f * error1_last);
-        target2 = leak2 * y2 + gain2 * ((cs2a_f * y1 - cs2b_f * dac) / ci2_f + draw(ktc2)
-                                        + error2 / beta2 - (ci2_f + cp2_f) / ci2_f * error2_last);
+        // Phase 1 samples, then the phase 2 charge
+        charge1 = (cs1_f * ((test ? 0.0 : vin) - dac) - cg_f * y2) / ci1_f + ktc_on * draw(ktc1)
+                  + error1 / beta1 - held1 * error1_last;
+        charge2 = (cs2a_f * y1 - cs2b_f * dac) / ci2_f + ktc_on * draw(ktc2) + error2 / beta2 - held2 * error2_last;
+
+        // Charge balance at the gain of the output level
+        // The OTA holds y with an input error of -y/A(y), where A(y) = a0 (1 - k2 y - k3 y^2) is its
+        // large-signal gain, so y(n) (1 + 1/(A(y(n)) beta)) = y(n-1) (1 + (Ci + Cp)/(A(y(n-1)) Ci)) + charge/Ci.
+        // A(y(n)) is taken at the level that A(y(n-1)) predicts, which leaves an error of order 1/A^2.
+        last_gain1 = a0_1 * (1.0 - (k2_1 + k3_1 * y1) * y1);
+        last_gain2 = a0_2 * (1.0 - (k2_2 + k3_2 * y2) * y2);
+        leak1 = 1.0 + (ci1_f + cp1_f) / (last_gain1 * ci1_f);
+        leak2 = 1.0 + (ci2_f + cp2_f) / (last_gain2 * ci2_f);
+        target1 = (leak1 * y1 + charge1) / (1.0 + 1.0 / (last_gain1 * beta1));
+        target2 = (leak2 * y2 + charge2) / (1.0 + 1.0 / (last_gain2 * beta2));
+        gain1 = 1.0 / (1.0 + 1.0 / (a0_1 * (1.0 - (k2_1 + k3_1 * target1) * target1) * beta1));
+        gain2 = 1.0 / (1.0 + 1.0 / (a0_2 * (1.0 - (k2_2 + k3_2 * target2) * target2) * beta2));
+        target1 = gain1 * leak1 * y1 + gain1 * charge1;
+        target2 = gain2 * leak2 * y2 + gain2 * charge2;
+
+        // Settling, then the output limits
         next_y1 = y1 + settle(target1 - y1, tau1_s, slew1_vps, decay1);
         next_y2 = y2 + settle(target2 - y2, tau2_s, slew2_vps, decay2);
+        if (next_y1 > limit1_high_v) next_y1 = limit1_high_v;
+        if (next_y1 < limit1_low_v) next_y1 = limit1_low_v;
+        if (next_y2 > limit2_high_v) next_y2 = limit2_high_v;
+        if (next_y2 < limit2_low_v) next_y2 = limit2_low_v;
 
         y1 = next_y1;
         y2 = next_y2;

@@ -15,7 +15,8 @@ import spicerun
 
 NAMES = ["temp_c", "vref_v", "cs1_f", "ci1_f", "cg_f", "cs2a_f", "cs2b_f", "ci2_f", "cp1_f", "cp2_f", "a0_1", "a0_2",
          "tau1_s", "tau2_s", "slew1_vps", "slew2_vps", "phase_s", "ota1_white_v2hz", "ota1_flicker_v2", "ota1_unity_hz",
-         "ota2_white_v2hz", "ota1_offset_v", "trim_step_v", "comparator_offset_v"]
+         "ota2_white_v2hz", "ota1_offset_v", "trim_step_v", "comparator_offset_v", "k2_1", "k3_1", "k2_2", "k3_2",
+         "limit1_high_v", "limit1_low_v", "limit2_high_v", "limit2_low_v"]
 
 TOP = spicerun.ROOT / "cells" / "boostmod.spice"
 HARNESS = spicerun.ROOT / "benches" / "harness.spice"
@@ -30,6 +31,13 @@ SLEW_WINDOW = 2e-9
 NOISE_FIT = (10.0, 100e3)
 COMPARATOR_RANGE = 5e-3
 COMPARATOR_STEPS = 16
+SWEEP_V = 1.2                # servo drive of the DC sweep, each way, so the outputs pass their limits
+# ngspice's HSPICE mode solves every point of a .dc from scratch (about 0.12 s of CPU for each OTA), so the step is
+# coarse. Against a 10 mV step it moves the limits by under 10 mV and k3 by under 1 %.
+SWEEP_STEP_V = 0.05
+FIT_SPAN_V = 0.4             # differential output level, twice the first integrator's peak at -6 dBFS
+FIT_CORE_V = 0.02            # the large-signal gain is 0/0 at zero output
+LIMIT_FRACTION = 0.1         # an output limit is where the incremental gain falls below this fraction of a0
 
 
 class BlockError(Exception):
@@ -37,8 +45,10 @@ class BlockError(Exception):
 
 
 # OTA NETWORKS
-# The offset servo (eoffset) is open (gain 0) for .op, .ac, .noise and the step, and closed for the trim visits. The
-# series source carries the AC drive, the noise reference and a 0.2 V step at the OTA's own input.
+# The offset servo (eoffset) is open (gain 0) for .op, .ac, .noise and the step, and closed for the trim visits and
+# the DC sweep. The series source carries the AC drive, the noise reference and a 0.2 V step at the OTA's own input.
+# With the servo closed, the OTA's differential input is the series source less the differential output, so the
+# output follows the source until the OTA runs out of gain.
 SERIES = "vsrc inp_ota inp dc 0 ac 1"
 SERVO = f"""eoffset inp_ota servo outp outn 0
 vsrc servo inp dc 0 ac 1 pulse(0 {STEP_V} 20n 0.5n 0.5n 1 2)"""
@@ -92,6 +102,9 @@ write {name}_noise.raw inoise_spectrum
 tran 0.5n 400n 0 0.5n
 write {name}_step.raw v(outp) v(outn)
 {visits}
+alter eoffset gain = -1
+dc vsrc -{sweep} {sweep} {sweep_step}
+write {name}_dc.raw v(outp) v(outn) v(inp_ota) v(inn)
 quit
 .endc
 .end
@@ -109,6 +122,8 @@ def trim_visits(vdd):
     lines = ["alter eoffset gain = -1"]
     for label, sign, magnitude in (("code0", 0, 0), ("positive15", 0, 15), ("negative15", 1, 15)):
         lines += visit(label, sign, magnitude, vdd)
+    # the DC sweep that follows is at code 0
+    lines += [f"alter @vtrim{index}[dc] = 0" for index in range(5)]
     return "\n".join(lines)
 
 
@@ -261,6 +276,55 @@ def noise_fit(vectors):
     return float(white), float(flicker)
 
 
+def transfer(vectors):
+    """(differential output, differential input) of the DC sweep, in sweep order."""
+    output = np.real(rawfile.need(vectors, "outp") - rawfile.need(vectors, "outn"))
+    drive = np.real(rawfile.need(vectors, "inp_ota") - rawfile.need(vectors, "inn"))
+    if output.size < 20 or not (np.all(np.isfinite(output)) and np.all(np.isfinite(drive))):
+        raise BlockError("the DC sweep is short or holds a level that is not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise BlockError("the DC sweep's differential input does not rise at every step")
+    return output, drive
+
+
+def output_limits(output, drive, a0):
+    """(highest, lowest) differential output at which the incremental gain is still LIMIT_FRACTION of a0."""
+    gain = np.gradient(output, drive)
+    floor = LIMIT_FRACTION * a0
+    middle = int(np.argmin(np.abs(output)))
+    if gain[middle] < floor:
+        raise BlockError(f"the incremental gain at zero output is {gain[middle]:.4g}, under {floor:.4g}")
+    limits = []
+    for step in (1, -1):
+        index = middle
+        while 0 <= index + step < output.size and gain[index + step] >= floor:
+            index += step
+        if not 0 <= index + step < output.size:
+            raise BlockError(f"the incremental gain never falls under {floor:.4g} on the "
+                             f"{'positive' if step > 0 else 'negative'} side of the sweep")
+        inside, outside = index, index + step
+        # the gain falls about exponentially near a limit
+        share = math.log(gain[inside] / floor) / math.log(gain[inside] / max(gain[outside], 1e-9 * floor))
+        limits.append(float(output[inside] + share * (output[outside] - output[inside])))
+    return limits[0], limits[1]
+
+
+def gain_curve(output, drive, a0, span=FIT_SPAN_V):
+    """(k2, k3, worst relative error) of the large-signal gain fitted as a0 (1 - k2 y - k3 y^2) over |y| <= span.
+    The large-signal gain is y over the input less its value at zero output, so the offset drops out."""
+    offset = float(np.interp(0.0, output, drive))
+    inside = (np.abs(output) <= span) & (np.abs(output) >= FIT_CORE_V)
+    if np.count_nonzero(inside) < 8 or output[0] > -span or output[-1] < span:
+        raise BlockError(f"the DC sweep does not cover +/-{span:g} V of output with enough points")
+    y = output[inside]
+    gain = y / (drive[inside] - offset)
+    # relative least squares on 1 - A/a0 = k2 y + k3 y^2
+    matrix = np.column_stack([y, y ** 2])
+    (k2, k3), *_ = np.linalg.lstsq(matrix, 1.0 - gain / a0, rcond=None)
+    fitted = a0 * (1.0 - k2 * y - k3 * y ** 2)
+    return float(k2), float(k3), float(np.max(np.abs(fitted / gain - 1.0)))
+
+
 VISIT = re.compile(r"(?m)^visit (\w+) offset (\S+) cm_out (\S+)")
 OPERATING = re.compile(r"(?m)^operating point cm_out (\S+)")
 
@@ -342,7 +406,8 @@ def read(folder, name):
 
 
 def ota(folder, name, network, header, cells, vdd, beta_of, visits=""):
-    output = run_deck(folder, name, network + "\n" + OTA_CONTROL.format(name=name, visits=visits), header, cells)
+    control = OTA_CONTROL.format(name=name, visits=visits, sweep=SWEEP_V, sweep_step=SWEEP_STEP_V)
+    output = run_deck(folder, name, network + "\n" + control, header, cells)
     operating_point(output, name)
     ac = read(folder, f"{name}_ac.raw")
     frequency, gain = open_loop(ac)
@@ -354,6 +419,12 @@ def ota(folder, name, network, header, cells, vdd, beta_of, visits=""):
     found = {"a0": float(magnitude[0]), "unity": crossing(frequency, magnitude, 1.0), "cp": cp, "white": white,
              "flicker": flicker, "slew": slew_rate(read(folder, f"{name}_step.raw"))}
     found["tau"] = 1 / (2 * math.pi * crossing(frequency, magnitude * beta_of(cp), 1.0))
+    level, drive = transfer(read(folder, f"{name}_dc.raw"))
+    found["high"], found["low"] = output_limits(level, drive, found["a0"])
+    if found["high"] <= FIT_SPAN_V or found["low"] >= -FIT_SPAN_V:
+        raise BlockError(f"{name}: an output limit ({found['low']:.3f} V, {found['high']:.3f} V) is inside the "
+                         f"+/-{FIT_SPAN_V:g} V of the gain fit")
+    found["k2"], found["k3"], found["fit_error"] = gain_curve(level, drive, found["a0"])
     return found, output
 
 
@@ -400,6 +471,12 @@ def measure(folder):
         found[f"a0_{index}"] = (values["a0"], f"{block} inputs to outputs at 1 Hz in its phase-2 network (.ac, {deck})")
         found[f"tau{index}_s"] = (values["tau"], f"1/(2 pi f) where the loop gain with the netlist's feedback factor is 1 (.ac, {deck})")
         found[f"slew{index}_vps"] = (values["slew"], f"largest output slope after a {STEP_V:g} V input step (.tran, {deck})")
+        fit = f"a0_{index} (1 - k2 y - k3 y^2) fitted to y/vin for {FIT_CORE_V:g} V <= |y| <= {FIT_SPAN_V:g} V"
+        found[f"k2_{index}"] = (values["k2"], f"{fit} (.dc, {deck})")
+        found[f"k3_{index}"] = (values["k3"], f"the same fit, worst gain error {100 * values['fit_error']:.3f} % (.dc, {deck})")
+        for side in ("high", "low"):
+            found[f"limit{index}_{side}_v"] = (values[side], f"{block} output where the incremental gain falls under "
+                                                             f"{LIMIT_FRACTION:g} a0 (.dc, {deck})")
         found[f"{block}_white_v2hz"] = (values["white"], f"input-referred density fitted as W + K/f, {NOISE_FIT[0]:g} Hz to {NOISE_FIT[1]:g} Hz (.noise, {deck})")
     found["ota1_flicker_v2"] = (first["flicker"], "K of the same fit (.noise, ota1.sp)")
     found["ota1_unity_hz"] = (first["unity"], "ota1 open-loop gain of 1 (.ac, ota1.sp)")

@@ -74,6 +74,27 @@ def read_bits(path):
     return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
 
 
+def bin_power(signal):
+    """One-sided power of each bin of the windowed record, after its mean is taken off, in the record's unit squared."""
+    signal = np.asarray(signal, dtype=float)
+    shape = window(signal.size)
+    # A coherent tone has no mean over the record, so the mean is the record's DC alone.
+    return 2.0 * np.abs(np.fft.rfft((signal - signal.mean()) * shape)) ** 2 / (signal.size * np.sum(shape ** 2))
+
+
+def harmonic_power(power, tone, order):
+    """Power in the window lobe of the tone's harmonic of the given order, folded about half the clock. power is
+    the one-sided spectrum of a record of 2 (power.size - 1) points."""
+    points = 2 * (power.size - 1)
+    if int(order) < 2 or int(tone) <= LOBE:
+        raise SpectrumError(f"no harmonic of order {order} of a tone on bin {tone}")
+    index = int(order) * int(tone) % points
+    index = min(index, points - index)
+    if index - LOBE <= LOBE or abs(index - int(tone)) <= 2 * LOBE:
+        raise SpectrumError(f"harmonic {order} of bin {tone} folds onto bin {index}, into the DC or tone lobe")
+    return float(power[index - LOBE:min(index + LOBE, power.size - 1) + 1].sum())
+
+
 def analyse(signal, clock_hz=CLOCK_HZ, tone_hz=TONE_HZ, band=(BAND_LOW_HZ, BAND_HIGH_HZ), min_points=MIN_POINTS):
     """SNDR of a record whose tone sits on the odd bin nearest tone_hz."""
     signal = np.asarray(signal, dtype=float)
@@ -91,9 +112,7 @@ def analyse(signal, clock_hz=CLOCK_HZ, tone_hz=TONE_HZ, band=(BAND_LOW_HZ, BAND_
     if tone - LOBE <= LOBE or tone + LOBE > high:
         raise SpectrumError(f"the tone at {tone * resolution:.1f} Hz does not fit in the band with its window lobe")
 
-    shape = window(points)
-    # A coherent tone has no mean over the record, so the mean is the record's DC alone.
-    power = 2.0 * np.abs(np.fft.rfft((signal - signal.mean()) * shape)) ** 2 / (points * np.sum(shape ** 2))
+    power = bin_power(signal)
 
     signal_power = float(power[tone - LOBE:tone + LOBE + 1].sum())
     noise_mask = np.zeros(power.size, dtype=bool)
