@@ -720,3 +720,20 @@ ota1_offset took ten minutes a sample with the drawn drivers
   is what failed in this circuit of two drivers, ota1 and its bias. ota1_offset now settles with the sparse solver
   (samples 1 and 2 at ss_cold and ff_hot: 46 to 52 CPU-s each). The whole-macro benches, which include all eight
   drivers, ran at their usual speed with KLU in the same CI run (modulator_dc and boost), and keep it.
+
+The OTA gain sweep cost a minute a corner
+  The first DC sweep of ota1 and ota2 in their phase-2 networks (10 mV steps, 241 points) raised model_sndr's
+  block runs from 11.7 to 70 CPU-s at tt. The same deck ran in 1.3 s outside signoff. signoff's ngspice start-up
+  file selects HSPICE compatibility, and in that mode ngspice solves every .dc point from scratch with gmin
+  stepping (about 0.12 s a point for each OTA). Moving the sweep after the transient or raising itl2 changed
+  nothing. The sweep now takes 50 mV steps (49 points), which moves the output limits by under 10 mV and k3 by
+  under 1 % against the 10 mV sweep, and the block runs take 16 to 23 CPU-s a corner.
+
+The one-term noise budget does not add up
+  The first budget at tt gave kT/C 5.4e-11 V^2, OTA1 white 1.2e-11 V^2 and negative OTA1 flicker and OTA2 white
+  terms, whose sum was half the all-on noise. The in-band quantization noise of one 65,536-point record moves by
+  about 20 % with any small change to the loop, because the loop is chaotic and the draws of one term change the
+  bit pattern. This is as large as the smaller terms, so a term under about 3e-11 V^2 is not resolved by one run
+  against another. The budget is printed as measured, and the model section gives the terms that the equations
+  predict beside it. A longer record or an average over seeds would resolve the smaller terms at several times
+  the CPU.

@@ -44,9 +44,11 @@ def typical_model_parameters():
 
 
 def ideal_model_parameters():
-    """The typical set with high gain, fast settling and every noise source and offset at zero."""
+    """The typical set with high and flat gain, far output limits, fast settling and every noise source and offset
+    at zero."""
     parameters = typical_model_parameters()
     parameters.update(a0_1=1e9, a0_2=1e9, tau1_s=1e-12, tau2_s=1e-12, slew1_vps=1e15, slew2_vps=1e15,
                       temp_c=-273.15, ota1_white_v2hz=0.0, ota1_flicker_v2=0.0, ota2_white_v2hz=0.0,
-                      ota1_offset_v=0.0, comparator_offset_v=0.0)
+                      ota1_offset_v=0.0, comparator_offset_v=0.0, k2_1=0.0, k3_1=0.0, k2_2=0.0, k3_2=0.0,
+                      limit1_high_v=100.0, limit1_low_v=-100.0, limit2_high_v=100.0, limit2_low_v=-100.0)
     return parameters

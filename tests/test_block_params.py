@@ -128,3 +128,74 @@ def test_open_loop_gain_from_a_complex_raw(tmp_path):
     assert np.allclose(found_frequency, frequency)
     assert np.allclose(found_gain, gain)
     assert math.isclose(abs(found_gain[0]), 1000, rel_tol=1e-3)
+
+
+# GAIN CURVE AND OUTPUT LIMITS
+
+def curve_sweep(a0=700.0, k2=-1e-3, k3=0.2, offset=3e-6, step=0.01):
+    """A DC sweep of an OTA whose large-signal gain is exactly a0 (1 - k2 y - k3 y^2), on the sweep's own grid."""
+    output = np.arange(-0.8, 0.8 + step / 2, step)
+    return output, offset + output / (a0 * (1 - k2 * output - k3 * output ** 2))
+
+
+def saturating_sweep(a0=700.0, level=1.1):
+    """y = L tanh(a0 v / L), whose incremental gain a0 (1 - (y/L)^2) falls under a0/10 at y = L sqrt(0.9)."""
+    drive = np.linspace(-20 * level / a0, 20 * level / a0, 801)
+    return level * np.tanh(a0 * drive / level), drive
+
+
+def test_gain_curve_recovers_its_coefficients():
+    output, drive = curve_sweep()
+    k2, k3, error = block_params.gain_curve(output, drive, 700.0)
+    assert k2 == pytest.approx(-1e-3, rel=1e-3)
+    assert k3 == pytest.approx(0.2, rel=1e-4)
+    assert error < 1e-6
+    k2, k3, error = block_params.gain_curve(*curve_sweep(k2=0.0, k3=0.0), 700.0)
+    assert abs(k2) < 1e-9 and abs(k3) < 1e-9
+
+
+def test_gain_curve_of_a_saturating_stage():
+    # y/v = a0 x/atanh(x) with x = y/L, which is a0 (1 - x^2/3 - 4 x^4/45 ...)
+    output, drive = saturating_sweep()
+    k2, k3, error = block_params.gain_curve(output, drive, 700.0)
+    assert abs(k2) < 1e-6
+    assert k3 == pytest.approx(1 / (3 * 1.1 ** 2), rel=0.06)
+    assert 1e-4 < error < 5e-3
+
+
+def test_gain_curve_needs_the_whole_span():
+    output, drive = curve_sweep()
+    inside = np.abs(output) < 0.3
+    with pytest.raises(block_params.BlockError, match="does not cover"):
+        block_params.gain_curve(output[inside], drive[inside], 700.0)
+
+
+def test_output_limits_of_a_saturating_stage():
+    output, drive = saturating_sweep()
+    high, low = block_params.output_limits(output, drive, 700.0)
+    assert high == pytest.approx(1.1 * math.sqrt(0.9), abs=2e-3)
+    assert low == pytest.approx(-1.1 * math.sqrt(0.9), abs=2e-3)
+    coarse = block_params.output_limits(output[::16], drive[::16], 700.0)
+    assert coarse == (pytest.approx(high, abs=0.02), pytest.approx(low, abs=0.02))
+
+
+def test_output_limits_refuse_a_sweep_that_stops_short():
+    output, drive = curve_sweep()
+    with pytest.raises(block_params.BlockError, match="never falls"):
+        block_params.output_limits(output, drive, 700.0)
+    output, drive = saturating_sweep()
+    with pytest.raises(block_params.BlockError, match="at zero output"):
+        block_params.output_limits(output, drive, 1e5)
+
+
+def test_transfer_reads_the_sweep(tmp_path):
+    output, drive = saturating_sweep()
+    path = tmp_path / "dc.raw"
+    write_raw(path, {"time": np.arange(output.size), "outp": 0.6 + output / 2, "outn": 0.6 - output / 2,
+                     "inp_ota": 0.3 + drive, "inn": np.full(output.size, 0.3)})
+    found_output, found_drive = block_params.transfer(rawfile.read(path))
+    assert np.allclose(found_output, output) and np.allclose(found_drive, drive, atol=1e-12)
+    write_raw(path, {"time": np.arange(output.size), "outp": 0.6 + output / 2, "outn": 0.6 - output / 2,
+                     "inp_ota": 0.3 + drive[::-1], "inn": np.full(output.size, 0.3)})
+    with pytest.raises(block_params.BlockError, match="does not rise"):
+        block_params.transfer(rawfile.read(path))

@@ -106,26 +106,39 @@ def test_settling(probe, tau, slew):
 
 # LOOP EQUATIONS
 
+def large_signal_gain(p, index, y):
+    return p[f"a0_{index}"] * (1 - p[f"k2_{index}"] * y - p[f"k3_{index}"] * y ** 2)
+
+
+def balanced(p, index, y, charge, beta, held):
+    """y(n) from y(n) (1 + 1/(A(y(n)) beta)) = y(n-1) (1 + held/A(y(n-1))) + charge, with A(y(n)) taken at the level
+    that A(y(n-1)) predicts."""
+    last = large_signal_gain(p, index, y)
+    guess = (y * (1 + held / last) + charge) / (1 + 1 / (last * beta))
+    return (y * (1 + held / last) + charge) / (1 + 1 / (large_signal_gain(p, index, guess) * beta))
+
+
 def reference_trace(parameters, vin, clocks):
     """The model's difference equations, retyped: bits, y1 and y2 after each clock, noise off."""
     p = parameters
     beta1 = p["ci1_f"] / (p["ci1_f"] + p["cp1_f"] + p["cs1_f"] + p["cg_f"])
     beta2 = p["ci2_f"] / (p["ci2_f"] + p["cp2_f"] + p["cs2a_f"] + p["cs2b_f"])
-    gain1 = 1 / (1 + 1 / (p["a0_1"] * beta1))
-    gain2 = 1 / (1 + 1 / (p["a0_2"] * beta2))
-    leak1 = gain1 * (1 + (p["ci1_f"] + p["cp1_f"]) / (p["a0_1"] * p["ci1_f"]))
-    leak2 = gain2 * (1 + (p["ci2_f"] + p["cp2_f"]) / (p["a0_2"] * p["ci2_f"]))
+    held1 = (p["ci1_f"] + p["cp1_f"]) / p["ci1_f"]
+    held2 = (p["ci2_f"] + p["cp2_f"]) / p["ci2_f"]
     error = p["ota1_offset_v"]
     y1 = y2 = last = 0.0
     rows = []
     for _ in range(clocks):
         bit = y2 + p["comparator_offset_v"] > 0
         dac = p["vref_v"] if bit else -p["vref_v"]
-        target1 = leak1 * y1 + gain1 * ((p["cs1_f"] * (vin - dac) - p["cg_f"] * y2) / p["ci1_f"]
-                                        + error / beta1 - (p["ci1_f"] + p["cp1_f"]) / p["ci1_f"] * last)
-        target2 = leak2 * y2 + gain2 * (p["cs2a_f"] * y1 - p["cs2b_f"] * dac) / p["ci2_f"]
+        charge1 = (p["cs1_f"] * (vin - dac) - p["cg_f"] * y2) / p["ci1_f"] + error / beta1 - held1 * last
+        charge2 = (p["cs2a_f"] * y1 - p["cs2b_f"] * dac) / p["ci2_f"]
+        target1 = balanced(p, 1, y1, charge1, beta1, held1)
+        target2 = balanced(p, 2, y2, charge2, beta2, held2)
         y1, y2 = (y1 + settled(target1 - y1, p["tau1_s"], p["slew1_vps"], p["phase_s"]),
                   y2 + settled(target2 - y2, p["tau2_s"], p["slew2_vps"], p["phase_s"]))
+        y1 = min(max(y1, p["limit1_low_v"]), p["limit1_high_v"])
+        y2 = min(max(y2, p["limit2_low_v"]), p["limit2_high_v"])
         last = error
         rows.append((int(bit), y1, y2))
     return np.array(rows)
@@ -153,6 +166,45 @@ def test_loop_with_low_gain_slow_settling_and_offset(probe):
     assert np.allclose(rows[:, 1:], expected[:, 1:], rtol=0, atol=1e-12)
     # the slewing branch was taken: some y1 step exceeded slew * tau
     assert np.max(np.abs(np.diff(expected[:, 1]))) > 4e5 * 60e-9
+
+
+def test_loop_with_a_gain_curve_and_output_limits(probe):
+    # A gain that falls by a third at 0.1 V and limits inside the swing at zero input.
+    parameters = ideal_model_parameters()
+    parameters.update(a0_1=200.0, a0_2=300.0, k2_1=0.4, k3_1=30.0, k2_2=-0.5, k3_2=20.0, limit1_high_v=0.06,
+                      limit1_low_v=-0.04, limit2_high_v=0.02, limit2_low_v=-0.012, ota1_offset_v=2e-3)
+    rows = probe(parameters, "trace", 80, probe_vin=0.0)
+    expected = reference_trace(parameters, 0.0, 80)
+    assert np.array_equal(rows[:, 0], expected[:, 0])
+    assert np.allclose(rows[:, 1:], expected[:, 1:], rtol=0, atol=1e-12)
+    # both integrators reached both of their limits
+    assert {rows[:, 1].max(), rows[:, 1].min()} == {0.06, -0.04}
+    assert {rows[:, 2].max(), rows[:, 2].min()} == {0.02, -0.012}
+    # and the curve mattered: a flat gain gives other states
+    flat = dict(parameters, k2_1=0.0, k3_1=0.0, k2_2=0.0, k3_2=0.0)
+    assert not np.allclose(reference_trace(flat, 0.0, 80)[:, 1:], expected[:, 1:], rtol=0, atol=1e-9)
+
+
+def test_flat_gain_and_far_limits_leave_the_loop_as_it_was(probe):
+    # The loop of a flat gain, written as the model was before the gain curve: gain and leak from a0 once.
+    parameters = ideal_model_parameters()
+    parameters.update(a0_1=30.0, a0_2=50.0, ota1_offset_v=4e-3)
+    p = parameters
+    beta1 = p["ci1_f"] / (p["ci1_f"] + p["cp1_f"] + p["cs1_f"] + p["cg_f"])
+    beta2 = p["ci2_f"] / (p["ci2_f"] + p["cp2_f"] + p["cs2a_f"] + p["cs2b_f"])
+    gain1, gain2 = 1 / (1 + 1 / (p["a0_1"] * beta1)), 1 / (1 + 1 / (p["a0_2"] * beta2))
+    leak1 = gain1 * (1 + (p["ci1_f"] + p["cp1_f"]) / (p["a0_1"] * p["ci1_f"]))
+    leak2 = gain2 * (1 + (p["ci2_f"] + p["cp2_f"]) / (p["a0_2"] * p["ci2_f"]))
+    y1 = y2 = last = 0.0
+    rows = probe(parameters, "trace", 40, probe_vin=0.2)
+    for bit, found1, found2 in rows:
+        dac = p["vref_v"] if y2 > 0 else -p["vref_v"]
+        assert bit == (y2 > 0)
+        y1, y2 = (leak1 * y1 + gain1 * ((p["cs1_f"] * (0.2 - dac) - p["cg_f"] * y2) / p["ci1_f"]
+                                        + p["ota1_offset_v"] / beta1 - (p["ci1_f"] + p["cp1_f"]) / p["ci1_f"] * last),
+                  leak2 * y2 + gain2 * (p["cs2a_f"] * y1 - p["cs2b_f"] * dac) / p["ci2_f"])
+        last = p["ota1_offset_v"]
+        assert (found1, found2) == (pytest.approx(y1, abs=1e-13), pytest.approx(y2, abs=1e-13))
 
 
 # IDEAL MODEL
@@ -216,6 +268,33 @@ def test_ota1_flicker_noise_in_band(tmp_path, quantization):
     assert found - quantization(points) == pytest.approx(expected, rel=0.2)
 
 
+def test_every_noise_term_off_is_the_loop_without_noise(tmp_path):
+    # The terms left out are still drawn, so this also checks that nothing of them reaches the loop.
+    quiet = dict(typical_model_parameters(), temp_c=-273.15, ota1_white_v2hz=0.0, ota1_flicker_v2=0.0, ota2_white_v2hz=0.0)
+    off = model.run(typical_model_parameters(), tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08,
+                    name="off", noise_off=model.NOISE_TERMS)
+    none = model.run(quiet, tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08, name="none")
+    on = model.run(typical_model_parameters(), tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08, name="on")
+    assert np.array_equal(off.bits, none.bits)
+    assert not np.array_equal(on.bits, none.bits)
+
+
+def test_one_noise_term_off_lowers_the_noise(tmp_path):
+    # kT/C at a hundredfold temperature is the only term above the quantization noise
+    parameters = dict(ideal_model_parameters(), temp_c=30000.0 - 273.15)
+    with_ktc = in_band_noise(parameters, tmp_path, 2 ** 16)
+    tone_hz = spectrum.coherent_hz(2 ** 16)
+    run = model.run(parameters, tmp_path, 3, 2 ** 16, settle=512, amplitude_v=0.25, tone_hz=tone_hz, name="quiet",
+                    noise_off=["ktc"])
+    without = spectrum.analyse(spectrum.bits_to_signal(run.bits[512:]), tone_hz=tone_hz).noise * 0.25
+    assert without < with_ktc / 10
+
+
+def test_unknown_noise_term_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="ota3_white"):
+        model.run(typical_model_parameters(), tmp_path, 1, 16, noise_off=["ota3_white"])
+
+
 # OFFSET, TRIM AND TEST MODE
 
 def test_offset_and_trim_move_the_count_of_ones(tmp_path):
@@ -262,6 +341,13 @@ def test_missing_or_bad_parameter_fails_before_the_run(tmp_path):
     with pytest.raises(model.ModelError, match="cs3_f"):
         model.run(parameters, tmp_path, 1, 16)
     assert not list(tmp_path.glob("*.bits"))
+
+
+def test_limits_on_one_side_of_zero_are_fatal(tmp_path):
+    parameters = dict(typical_model_parameters(), limit2_low_v=0.01)
+    with pytest.raises(model.ModelError, match="the model run failed"):
+        model.run(parameters, tmp_path, 1, 16)
+    assert "limits must lie either side of zero" in (tmp_path / "model.log").read_text()
 
 
 def test_missing_plusarg_is_fatal_in_the_model(tmp_path):

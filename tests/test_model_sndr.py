@@ -40,17 +40,42 @@ def budget_db(parameters, quantization):
 
 
 def test_bench_prints_every_parameter_and_meets_the_budget(tmp_path, capsys):
-    sndr = model_sndr.bench(typical_measured(), tmp_path, corner="tt")
+    sndr = model_sndr.bench(typical_measured(), tmp_path, corner="tt", budget=False).sndr_db
     out = capsys.readouterr().out
     for name in model.PARAMETERS:
         assert re.search(rf"^\*   {name} +\S+ .*\(model_typical\.toml, typical budget\)$", out, re.M), name
     assert "seed 20261, 1024 settling clocks then 65536 analysed" in out
     assert "clocks a second" in out
     assert re.search(r"y1p \+\d+\.\d/-\d+\.\d mV", out)
-    ideal = model_sndr.bench({name: (value, "ideal") for name, value in ideal_model_parameters().items()}, tmp_path / "ideal")
+    assert re.search(r"^\* harmonics of the tone in their 7 bins: HD2 -\d+\.\d dBc, HD3 -\d+\.\d dBc", out, re.M)
+    assert "noise budget" not in out
+    ideal = model_sndr.bench({name: (value, "ideal") for name, value in ideal_model_parameters().items()},
+                             tmp_path / "ideal", budget=False).sndr_db
     quantization = SIGNAL / 10 ** (ideal / 10)
     assert sndr == pytest.approx(budget_db(typical_model_parameters(), quantization), abs=1.0)
     assert 80 < sndr < ideal - 3
+
+
+def test_noise_budget_finds_the_one_large_term(tmp_path, capsys):
+    # kT/C at a hundredfold temperature is far above the quantization noise, and every other term is zero
+    parameters = dict(ideal_model_parameters(), temp_c=30000.0 - 273.15)
+    p = parameters
+    expected = 4 * BOLTZMANN * 30000.0 / (p["cs1_f"] * OSR) * (1 + p["cg_f"] / p["cs1_f"])
+    figures = model_sndr.bench({name: (value, "hot") for name, value in parameters.items()}, tmp_path, corner="hot")
+    out = capsys.readouterr().out
+    budget = figures.budget
+    assert list(budget) == ["quantization", "ktc", "ota1_white", "ota1_flicker", "ota2_white"]
+    # One record of 65,536 points reads a noise power to about 10 % (one sigma), and this one reads 25 % high.
+    assert budget["ktc"] == pytest.approx(expected, rel=0.3)
+    assert expected > 20 * budget["quantization"]
+    # the same draws reach the loop in every run, so a term at zero adds exactly nothing
+    for term in ("ota1_white", "ota1_flicker", "ota2_white"):
+        assert budget[term] == 0.0
+    total = float(re.search(r"^\*   all on +(\S+) V\^2", out, re.M)[1])
+    assert sum(budget.values()) == pytest.approx(total, rel=1e-4)
+    for label in ("quantization, every noise term off", "kT/C", "OTA1 white", "OTA1 flicker", "OTA2 white",
+                  "sum of the above", "all on"):
+        assert re.search(rf"^\*   {re.escape(label)} +[+-]\d\.\d{{4}}e[+-]\d\d V\^2", out, re.M), label
 
 
 @pytest.mark.parametrize("change", ["missing", "extra", "not a pair", "no source", "nan"])
@@ -83,6 +108,9 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
     assert "block runs CPU" in out
     figure = float(re.search(r"^sndr_db = (\S+)$", out, re.M)[1])
     assert 64 < figure < 72      # 14 dB under the -6 dBFS figure
+    for name in ("hd2_dbc", "hd3_dbc"):
+        assert float(re.search(rf"^{name} = (\S+)$", out, re.M)[1]) < -60
+    assert "noise budget at tt" in out
 
 
 def test_main_fails_on_block_errors(tmp_path, monkeypatch, capsys):

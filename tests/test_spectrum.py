@@ -61,6 +61,34 @@ def test_harmonic_counts_as_distortion():
     assert spectrum.analyse(record, CLOCK).sndr_db == pytest.approx(60.0, abs=0.05)
 
 
+def test_harmonic_power_of_known_harmonics():
+    points = 2 ** 16
+    tone = spectrum.tone_bin(points, CLOCK)
+    record = sine(points) + sine(points, 1e-3, harmonic=2) + sine(points, 2e-4, harmonic=3)
+    power = spectrum.bin_power(record)
+    assert spectrum.harmonic_power(power, tone, 2) == pytest.approx(1e-3 ** 2 / 2, rel=1e-6)
+    assert spectrum.harmonic_power(power, tone, 3) == pytest.approx(2e-4 ** 2 / 2, rel=1e-6)
+    # the windowed power matches the figures that analyse reports
+    assert power[tone - spectrum.LOBE:tone + spectrum.LOBE + 1].sum() == pytest.approx(spectrum.analyse(record, CLOCK).signal)
+
+
+def test_harmonic_power_folds_about_half_the_clock():
+    points = 4096
+    tone = 1001
+    record = np.sin(2 * np.pi * (points - 3 * tone) * np.arange(points) / points)
+    power = spectrum.bin_power(record)
+    assert spectrum.harmonic_power(power, tone, 3) == pytest.approx(0.5, rel=1e-6)
+    assert spectrum.harmonic_power(power, tone, 2) < 1e-20
+
+
+def test_harmonic_power_refuses_a_harmonic_in_a_lobe():
+    power = spectrum.bin_power(sine(2 ** 16))
+    with pytest.raises(spectrum.SpectrumError, match="DC or tone lobe"):
+        spectrum.harmonic_power(power, 2 ** 14 + 1, 4)
+    with pytest.raises(spectrum.SpectrumError, match="no harmonic"):
+        spectrum.harmonic_power(power, 33, 1)
+
+
 def test_dc_and_out_of_band_tone_do_not_count():
     points = 2 ** 16
     base = sine(points) + np.random.default_rng(2).normal(0.0, 1e-3, points)

@@ -36,3 +36,15 @@ ota2_white_v2hz = 9.0e-16  # estimate, four times ota1's
 ota1_offset_v = 0.0
 trim_step_v = 0.571e-3     # 0.52 mV at 0 C, scaled to 27 C with absolute temperature
 comparator_offset_v = 0.0
+
+# GAIN CURVE AND OUTPUT LIMITS
+# From the run `signoff sim signoff/boostmod.toml model_sndr --corner tt` of commit af923e9 (ota1 and ota2 extracted),
+# rounded to four figures. The architecture document gives no figure for them.
+k2_1 = -5.204e-4
+k3_1 = 0.1864
+k2_2 = -2.599e-4
+k3_2 = 0.2183
+limit1_high_v = 0.9384
+limit1_low_v = -0.9380
+limit2_high_v = 0.9664
+limit2_low_v = -0.9662

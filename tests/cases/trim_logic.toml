@@ -26,6 +26,15 @@ ota1_unity_hz = 9.328e6
 ota2_white_v2hz = 8.453e-16
 trim_step_v = 0.6339e-3
 comparator_offset_v = 0.0               # -0.08 uV in that run, below the bisection's resolution
+# from the run of commit af923e9 at tt, which added them
+k2_1 = -5.204e-4
+k3_1 = 0.1864
+k2_2 = -2.599e-4
+k3_2 = 0.2183
+limit1_high_v = 0.9384
+limit1_low_v = -0.9380
+limit2_high_v = 0.9664
+limit2_low_v = -0.9662
 
 # Offsets of ota1 in mV. The trim range is +/-9.51 mV at this step.
 [[case]]
