@@ -137,6 +137,7 @@ with either sign. The model before this change, run the same way with the before
 Bench CPU
 ---------
 
-In one session on this machine, the block runs took 16.5 to 22.5 CPU-s a corner against 7.8 to 11.7 s before, and
-each model run 2.3 to 2.5 s against 1.8 to 2.3 s. With the five budget runs, a model_sndr run takes 41 to 50 s of
-wall time against 18 to 21 s.
+The model itself costs 7 % more a run. With the tt parameters on one core, the median of four 66,560-clock runs
+was 2.06 s before and 2.21 s after. In the model_sndr runs above, the block runs took 16.5 to 22.5 CPU-s a corner
+against 7.8 to 11.7 s before, because of the two .dc sweeps. With the five budget runs, a model_sndr run takes 41
+to 50 s of wall time against 18 to 21 s.
