@@ -747,8 +747,7 @@ Three ota1 changes for the SNDR stretch left the figure within its seed spread
   devices, 37 % in the input pair and 11 % in the upper load devices. Three changes were drawn and extracted, and
   each was read with model_sndr (seed 20261) and with three seeds of 2^18 clocks:
 
-  ==========================================  ===============  =========================  =========================
-  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
+  ==========================================  ===============  =========================  ==================  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
   ==========================================  ===============  =========================  =========================
   none (1095865)                              9.13 MHz         83.47 / 83.21 / 82.26       83.14 / 83.69 / 82.69
   Cc doubled to 7.7 pF                        8.51 MHz         83.41 / - / 82.20           83.22 / - / 82.62
@@ -762,3 +761,20 @@ Three ota1 changes for the SNDR stretch left the figure within its seed spread
   stayed the same, at an estimated 38 uW more (the added fingers' currents at 1.8 V). No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
   three seeds), and none was kept. The single-seed figure of the sndr rows spans 82.76 to 83.78 dB over nine seeds
   at tt (2^16 clocks each, the same parameters).
+=======
+The OTA gain sweep cost a minute a corner
+  The first DC sweep of ota1 and ota2 in their phase-2 networks (10 mV steps, 241 points) raised model_sndr's
+  block runs from 11.7 to 70 CPU-s at tt. The same deck ran in 1.3 s outside signoff. signoff's ngspice start-up
+  file selects HSPICE compatibility, and in that mode ngspice solves every .dc point from scratch with gmin
+  stepping (about 0.12 s a point for each OTA). Moving the sweep after the transient or raising itl2 changed
+  nothing. The sweep now takes 50 mV steps (49 points), which moves the output limits by under 10 mV and k3 by
+  under 1 % against the 10 mV sweep, and the block runs take 16 to 23 CPU-s a corner.
+
+The one-term noise budget does not add up
+  The first budget at tt gave kT/C 5.4e-11 V^2, OTA1 white 1.2e-11 V^2 and negative OTA1 flicker and OTA2 white
+  terms, whose sum was half the all-on noise. The in-band quantization noise of one 65,536-point record moves by
+  about 20 % with any small change to the loop, because the loop is chaotic and the draws of one term change the
+  bit pattern. This is as large as the smaller terms, so a term under about 3e-11 V^2 is not resolved by one run
+  against another. The budget is printed as measured, and the model section gives the terms that the equations
+  predict beside it. A longer record or an average over seeds would resolve the smaller terms at several times
+  the CPU.
