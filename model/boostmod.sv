@@ -32,8 +32,8 @@ module boostmod_model (
     longint unsigned seed;
 
     // NOISE TERMS
-    // Each is 1 or 0. A term left out is still drawn, so the others see the same draws.
-    real ktc_on = 1.0, ota1_white_on = 1.0, ota1_flicker_on = 1.0, ota2_white_on = 1.0;
+    // Amplitude factors, 1 unless a plusarg sets them. A term at 0 is still drawn, so the others see the same draws.
+    real ktc_scale = 1.0, ota1_white_scale = 1.0, ota1_flicker_scale = 1.0, ota2_white_scale = 1.0;
 
     // LOOP STATE
     real y1 = 0.0, y2 = 0.0;                      // differential integrator outputs after phase 2 (V)
@@ -125,6 +125,13 @@ module boostmod_model (
         value = finite(name, value);
     endtask
 
+    task scale(input string name, inout real value);
+        string format;
+        format = {name, "=%f"};
+        if ($value$plusargs(format, value) && !(finite(name, value) >= 0.0))
+            $fatal(1, "boostmod_model: plusarg %s must not be negative", name);
+    endtask
+
     task need_positive(input string name, input real value);
         if (!(value > 0.0))
             $fatal(1, "boostmod_model: plusarg %s must be positive", name);
@@ -189,10 +196,10 @@ module boostmod_model (
         if (!(limit1_low_v < 0.0 && limit1_high_v > 0.0 && limit2_low_v < 0.0 && limit2_high_v > 0.0))
             $fatal(1, "boostmod_model: each output's limits must lie either side of zero");
 
-        if ($test$plusargs("no_ktc")) ktc_on = 0.0;
-        if ($test$plusargs("no_ota1_white")) ota1_white_on = 0.0;
-        if ($test$plusargs("no_ota1_flicker")) ota1_flicker_on = 0.0;
-        if ($test$plusargs("no_ota2_white")) ota2_white_on = 0.0;
+        scale("ktc_scale", ktc_scale);
+        scale("ota1_white_scale", ota1_white_scale);
+        scale("ota1_flicker_scale", ota1_flicker_scale);
+        scale("ota2_white_scale", ota2_white_scale);
 
         // Feedback factors for the charge balance of each clock
         beta1 = ci1_f / (ci1_f + cp1_f + cs1_f + cg_f);
@@ -279,7 +286,7 @@ module boostmod_model (
         dac = decision ? vref_v : -vref_v;
 
         // OTA input errors in phase 2
-        error1 = ota1_offset_v + (trim[4] ? -trim_step_v : trim_step_v) * trim[3:0] + ota1_white_on * draw(ota1_sigma);
+        error1 = ota1_offset_v + (trim[4] ? -trim_step_v : trim_step_v) * trim[3:0] + ota1_white_scale * draw(ota1_sigma);
         if (ota1_flicker_v2 > 0.0) begin
             white = flicker_scale * next_gaussian();
             branch0 = pole0 * branch0 + white;
@@ -290,16 +297,16 @@ module boostmod_model (
             branch5 = pole5 * branch5 + white;
             branch6 = pole6 * branch6 + white;
             branch7 = pole7 * branch7 + white;
-            error1 += ota1_flicker_on * (flicker_direct * white + weight0 * branch0 + weight1 * branch1
+            error1 += ota1_flicker_scale * (flicker_direct * white + weight0 * branch0 + weight1 * branch1
                                          + weight2 * branch2 + weight3 * branch3 + weight4 * branch4
                                          + weight5 * branch5 + weight6 * branch6 + weight7 * branch7);
         end
-        error2 = ota2_white_on * draw(ota2_sigma);
+        error2 = ota2_white_scale * draw(ota2_sigma);
 
         // Phase 1 samples, then the phase 2 charge
-        charge1 = (cs1_f * ((test ? 0.0 : vin) - dac) - cg_f * y2) / ci1_f + ktc_on * draw(ktc1)
+        charge1 = (cs1_f * ((test ? 0.0 : vin) - dac) - cg_f * y2) / ci1_f + ktc_scale * draw(ktc1)
                   + error1 / beta1 - held1 * error1_last;
-        charge2 = (cs2a_f * y1 - cs2b_f * dac) / ci2_f + ktc_on * draw(ktc2) + error2 / beta2 - held2 * error2_last;
+        charge2 = (cs2a_f * y1 - cs2b_f * dac) / ci2_f + ktc_scale * draw(ktc2) + error2 / beta2 - held2 * error2_last;
 
         // Charge balance at the gain of the output level
         // The OTA holds y with an input error of -y/A(y), where A(y) = a0 (1 - k2 y - k3 y^2) is its

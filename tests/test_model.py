@@ -272,7 +272,7 @@ def test_every_noise_term_off_is_the_loop_without_noise(tmp_path):
     # The terms left out are still drawn, so this also checks that nothing of them reaches the loop.
     quiet = dict(typical_model_parameters(), temp_c=-273.15, ota1_white_v2hz=0.0, ota1_flicker_v2=0.0, ota2_white_v2hz=0.0)
     off = model.run(typical_model_parameters(), tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08,
-                    name="off", noise_off=model.NOISE_TERMS)
+                    name="off", noise_scale={term: 0.0 for term in model.NOISE_TERMS})
     none = model.run(quiet, tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08, name="none")
     on = model.run(typical_model_parameters(), tmp_path, 7, 4096, settle=64, amplitude_v=0.25, tone_hz=1007.08, name="on")
     assert np.array_equal(off.bits, none.bits)
@@ -285,14 +285,28 @@ def test_one_noise_term_off_lowers_the_noise(tmp_path):
     with_ktc = in_band_noise(parameters, tmp_path, 2 ** 16)
     tone_hz = spectrum.coherent_hz(2 ** 16)
     run = model.run(parameters, tmp_path, 3, 2 ** 16, settle=512, amplitude_v=0.25, tone_hz=tone_hz, name="quiet",
-                    noise_off=["ktc"])
+                    noise_scale={"ktc": 0.0})
     without = spectrum.analyse(spectrum.bits_to_signal(run.bits[512:]), tone_hz=tone_hz).noise * 0.25
     assert without < with_ktc / 10
 
 
-def test_unknown_noise_term_fails(tmp_path):
+def test_a_scaled_noise_term_scales_its_power(tmp_path):
+    parameters = dict(ideal_model_parameters(), temp_c=30000.0 - 273.15)
+    tone_hz = spectrum.coherent_hz(2 ** 16)
+
+    def noise(factor):
+        run = model.run(parameters, tmp_path, 3, 2 ** 16, settle=512, amplitude_v=0.25, tone_hz=tone_hz,
+                        name=f"scaled_{factor:g}", noise_scale={"ktc": factor})
+        return spectrum.analyse(spectrum.bits_to_signal(run.bits[512:]), tone_hz=tone_hz).noise
+
+    assert noise(3.0) / noise(1.0) == pytest.approx(9.0, rel=0.25)
+
+
+def test_unknown_or_negative_noise_scale_fails(tmp_path):
     with pytest.raises(model.ModelError, match="ota3_white"):
-        model.run(typical_model_parameters(), tmp_path, 1, 16, noise_off=["ota3_white"])
+        model.run(typical_model_parameters(), tmp_path, 1, 16, noise_scale={"ota3_white": 1.0})
+    with pytest.raises(model.ModelError, match="at least 0"):
+        model.run(typical_model_parameters(), tmp_path, 1, 16, noise_scale={"ktc": -1.0})
 
 
 # OFFSET, TRIM AND TEST MODE

@@ -71,8 +71,10 @@ def test_noise_budget_finds_the_one_large_term(tmp_path, capsys):
     # the same draws reach the loop in every run, so a term at zero adds exactly nothing
     for term in ("ota1_white", "ota1_flicker", "ota2_white"):
         assert budget[term] == 0.0
+    # the boosted run reads the term on its own, so the sum and the run with every term on agree to the noise of one
+    # record
     total = float(re.search(r"^\*   all on +(\S+) V\^2", out, re.M)[1])
-    assert sum(budget.values()) == pytest.approx(total, rel=1e-4)
+    assert sum(budget.values()) == pytest.approx(total, rel=0.3)
     for label in ("quantization, every noise term off", "kT/C", "OTA1 white", "OTA1 flicker", "OTA2 white",
                   "sum of the above", "all on"):
         assert re.search(rf"^\*   {re.escape(label)} +[+-]\d\.\d{{4}}e[+-]\d\d V\^2", out, re.M), label
@@ -111,6 +113,16 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
     for name in ("hd2_dbc", "hd3_dbc"):
         assert float(re.search(rf"^{name} = (\S+)$", out, re.M)[1]) < -60
     assert "noise budget at tt" in out
+    # the sinc3's droop takes more of the shaped noise near the band edge than of the tone
+    decimated = float(re.search(r"^sndr_decimated_db = (\S+)$", out, re.M)[1])
+    assert figure - 1 < decimated < figure + 6
+    assert "rtl/sinc3.sv at R = 128: 518 valid words of the whole run, the last 512 analysed" in out
+
+
+def test_a_decimator_that_fails_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_sndr.decimate, "SOURCES", [tmp_path / "missing.sv"])
+    with pytest.raises(model_sndr.BenchError, match="missing sources"):
+        model_sndr.bench(typical_measured(), tmp_path, budget=False)
 
 
 def test_main_fails_on_block_errors(tmp_path, monkeypatch, capsys):

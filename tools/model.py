@@ -55,7 +55,7 @@ PARAMETERS = {
     "limit2_high_v": "V",
     "limit2_low_v": "V",
 }
-# noise terms that a run can leave out, each a plusarg of the model
+# noise terms whose amplitude a run can scale, each by a plusarg <term>_scale of the model
 NOISE_TERMS = ["ktc", "ota1_white", "ota1_flicker", "ota2_white"]
 PEAK = re.compile(r"^boostmod_model: peak (y[12][pn]) high (\S+) low (\S+)$", re.M)
 
@@ -118,13 +118,18 @@ def compile_model(folder):
 
 
 def run(parameters, folder, seed, clocks, settle=0, dc_v=0.0, amplitude_v=0.0, tone_hz=0.0, test=0, trim=0,
-        name="model", minutes=30, noise_off=()):
-    """settle + clocks clocks of the model; returns every bit with the integrator peaks and the CPU time. Each noise
-    term named in noise_off is drawn but left out of the loop, so the other terms see the same draws."""
+        name="model", minutes=30, noise_scale=None):
+    """settle + clocks clocks of the model; returns every bit with the integrator peaks and the CPU time. noise_scale
+    maps noise terms to amplitude factors (1 for a term it leaves out). A term at 0 is drawn but kept out of the
+    loop, so the other terms see the same draws."""
     values = check(parameters)
-    unknown = [term for term in noise_off if term not in NOISE_TERMS]
+    noise_scale = dict(noise_scale or {})
+    unknown = [term for term in noise_scale if term not in NOISE_TERMS]
     if unknown:
         raise ModelError(f"unknown noise terms: {', '.join(map(str, unknown))}")
+    for term, factor in noise_scale.items():
+        if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor >= 0):
+            raise ModelError(f"the scale of noise term {term} must be a finite number of at least 0, not {factor!r}")
     if int(clocks) < 1 or int(settle) < 0:
         raise ModelError("clocks must be positive and settle not negative")
     if not 0 <= int(trim) <= 31 or int(test) not in (0, 1):
@@ -141,7 +146,7 @@ def run(parameters, folder, seed, clocks, settle=0, dc_v=0.0, amplitude_v=0.0, t
     arguments += [f"+{key}={float(value)!r}" for key, value in stimulus.items()]
     arguments += [f"+seed={int(seed)}", f"+clocks={int(clocks)}", f"+settle={int(settle)}", f"+test={int(test)}",
                   f"+trim={int(trim)}", f"+bits_file={bits_path}"]
-    arguments += [f"+no_{term}" for term in NOISE_TERMS if term in noise_off]
+    arguments += [f"+{term}_scale={float(factor)!r}" for term, factor in noise_scale.items()]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
@@ -176,8 +181,8 @@ def dc_density(parameters, vin_fs, folder, seed, test=0, trim=0):
     return density.weighted_density(result.bits)
 
 
-def tone(parameters, folder, seed, level_dbfs=DEFAULT_LEVEL_DBFS, points=TONE_POINTS, settle=TONE_SETTLE, noise_off=(),
-         name="tone"):
+def tone(parameters, folder, seed, level_dbfs=DEFAULT_LEVEL_DBFS, points=TONE_POINTS, settle=TONE_SETTLE,
+         noise_scale=None, name="tone"):
     """A coherent tone near 1 kHz at level_dbfs for settle + points clocks; returns (run, amplitude in V, tone in Hz)."""
     values = check(parameters)
     if not math.isfinite(float(level_dbfs)) or float(level_dbfs) > 0.0:
@@ -185,5 +190,5 @@ def tone(parameters, folder, seed, level_dbfs=DEFAULT_LEVEL_DBFS, points=TONE_PO
     amplitude = values["vref_v"] * 10.0 ** (float(level_dbfs) / 20.0)
     frequency = spectrum.coherent_hz(points, CLOCK_HZ)
     result = run(values, folder, seed, points, settle=settle, amplitude_v=amplitude, tone_hz=frequency, name=name,
-                 noise_off=noise_off)
+                 noise_scale=noise_scale)
     return result, amplitude, frequency

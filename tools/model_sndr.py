@@ -8,12 +8,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import block_params
+import decimate
 import model
 import spectrum
 
 SEED = 20261
+DECIMATION = 128
 # noise term: how the budget names it
 BUDGET_TERMS = {"ktc": "kT/C", "ota1_white": "OTA1 white", "ota1_flicker": "OTA1 flicker", "ota2_white": "OTA2 white"}
+# The quantization noise of one record moves by about 20 % with any small change to the loop, which hides a term
+# of a few 1e-11 V^2 against the run without noise. Each term therefore runs alone at ten times its amplitude,
+# where it is still far below the signal and adds to the noise linearly.
+BUDGET_BOOST = 10.0
 
 
 @dataclass
@@ -21,6 +27,7 @@ class Figures:
     sndr_db: float
     hd2_dbc: float
     hd3_dbc: float
+    sndr_decimated_db: float
     budget: dict = field(default_factory=dict)     # term: in-band power at the input (V^2)
 
 
@@ -43,10 +50,10 @@ def parameters_of(measured):
         raise BenchError(str(error)) from None
 
 
-def in_band(values, folder, seed, level_dbfs, noise_off=(), name="tone"):
+def in_band(values, folder, seed, level_dbfs, noise_scale=None, name="tone"):
     """(run, tone in Hz, spectrum result, one-sided bin power) of one tone run."""
     try:
-        run, _, frequency = model.tone(values, folder, seed, level_dbfs, noise_off=noise_off, name=name)
+        run, _, frequency = model.tone(values, folder, seed, level_dbfs, noise_scale=noise_scale, name=name)
         signal = spectrum.bits_to_signal(run.bits[model.TONE_SETTLE:])
         result = spectrum.analyse(signal, model.CLOCK_HZ, frequency)
     except (model.ModelError, spectrum.SpectrumError) as error:
@@ -56,14 +63,15 @@ def in_band(values, folder, seed, level_dbfs, noise_off=(), name="tone"):
 
 def noise_budget(values, folder, seed, level_dbfs):
     """{term: in-band power referred to the differential input, V^2}. Quantization is the run with every noise term
-    off, each other term is its own run less that one, and "all on" is the run with every term."""
+    off. Each other term runs alone at BUDGET_BOOST times its amplitude, and its power is that run less the
+    quantization run, over BUDGET_BOOST squared."""
     scale = values["vref_v"] ** 2
     terms = list(BUDGET_TERMS)
-    power = {"quantization": in_band(values, folder, seed, level_dbfs, terms, "budget_quantization")[2].noise * scale}
+    silent = {term: 0.0 for term in terms}
+    power = {"quantization": in_band(values, folder, seed, level_dbfs, silent, "budget_quantization")[2].noise * scale}
     for term in terms:
-        others = [other for other in terms if other != term]
-        power[term] = in_band(values, folder, seed, level_dbfs, others, f"budget_{term}")[2].noise * scale \
-            - power["quantization"]
+        boosted = in_band(values, folder, seed, level_dbfs, dict(silent, **{term: BUDGET_BOOST}), f"budget_{term}")
+        power[term] = (boosted[2].noise * scale - power["quantization"]) / BUDGET_BOOST ** 2
     return power
 
 
@@ -93,7 +101,17 @@ def bench(measured, folder, level_dbfs=model.DEFAULT_LEVEL_DBFS, seed=SEED, corn
           f"{result.noise_bins} noise bins from 10 Hz to 7.8 kHz")
     print(f"* harmonics of the tone in their {2 * spectrum.LOBE + 1} bins: HD2 {harmonics[0]:.1f} dBc, HD3 "
           f"{harmonics[1]:.1f} dBc, against {floor:.1f} dBc of the band's average noise in as many bins")
-    figures = Figures(result.sndr_db, harmonics[0], harmonics[1])
+
+    # DECIMATED WORDS
+    try:
+        words = decimate.decimate(Path(folder) / "tone.bits", DECIMATION, folder)
+        decimated = decimate.tone_sndr(words, DECIMATION, frequency, result.points)
+    except decimate.DecimateError as error:
+        raise BenchError(str(error)) from None
+    print(f"* rtl/sinc3.sv at R = {DECIMATION}: {words.size} valid words of the whole run, the last {decimated.points} "
+          f"analysed (tone on bin {decimated.tone_bin}, {decimated.noise_bins} noise bins from 10 Hz to 7.8 kHz), "
+          f"SNDR {decimated.sndr_db:.2f} dB")
+    figures = Figures(result.sndr_db, harmonics[0], harmonics[1], decimated.sndr_db)
     if not budget:
         return figures
 
@@ -101,8 +119,9 @@ def bench(measured, folder, level_dbfs=model.DEFAULT_LEVEL_DBFS, seed=SEED, corn
     figures.budget = noise_budget(values, folder, seed, level_dbfs)
     total = result.noise * values["vref_v"] ** 2
     terms = sum(figures.budget.values())
-    print(f"* noise budget at {corner}: in-band power referred to the differential input, seed {seed}, "
-          f"one noise term on at a time (signal {signal_v2:.5g} V^2)")
+    print(f"* noise budget at {corner}: in-band power referred to the differential input, seed {seed}, one noise "
+          f"term on at a time at {BUDGET_BOOST:g} times its amplitude, less the run without noise, over "
+          f"{BUDGET_BOOST ** 2:g} (signal {signal_v2:.5g} V^2)")
     rows = [("quantization", "quantization, every noise term off")] + list(BUDGET_TERMS.items())
     for term, label in rows:
         share = figures.budget[term] / total
@@ -133,6 +152,7 @@ def main():
     print(f"sndr_db = {figures.sndr_db:.2f}")
     print(f"hd2_dbc = {figures.hd2_dbc:.1f}")
     print(f"hd3_dbc = {figures.hd3_dbc:.1f}")
+    print(f"sndr_decimated_db = {figures.sndr_decimated_db:.2f}")
     return 0
 
 
