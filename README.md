@@ -160,25 +160,82 @@ trim procedure and the residual at 0 C and 70 C for a code fused at 27 C.
 ## Model
 
 model/boostmod.sv (module boostmod_model) is a real-number model of the modulator for Icarus Verilog, one clock a
-step. It holds both delaying integrators with the capacitor ratios of the netlist and the resonator, finite gain as
-a leak and a gain error through each feedback factor, linear and slewing settling in each phase, kT/C of every
-sampling capacitor at the corner's temperature, OTA1's white noise folded through its closed loop and its 1/f
-noise, OTA2's white noise, OTA1's offset with the trim, and the comparator's offset. All noise comes from one
-seeded generator written out in the model. Every circuit parameter is a plusarg, and a missing one stops the run.
+step. It holds both delaying integrators with the capacitor ratios of the netlist and the resonator, each OTA's
+large-signal gain and output limits, linear and slewing settling in each phase, kT/C of every sampling capacitor
+at the corner's temperature, OTA1's white noise folded through its closed loop and its 1/f noise, OTA2's white
+noise, OTA1's offset with the trim, and the comparator's offset. All noise comes from one seeded generator written
+out in the model. Every circuit parameter is a plusarg, and a missing one stops the run.
 
-tools/block_params.py measures those parameters at the corner being judged, in three short ngspice runs through
+Each OTA holds its output y with an input error of -y/A(y), where A(y) = a0 (1 - k2 y - k3 y^2), so the charge
+balance of integrator i in phase 2 is
+
+    y(n) (1 + 1/(A(y(n)) beta)) = y(n-1) (1 + (Ci + Cp)/(A(y(n-1)) Ci)) + charge/Ci
+
+with A(y(n)) taken at the level that A(y(n-1)) predicts. After settling, each output stops at its low and high
+limit. With k2 = k3 = 0 and far limits the model gives exactly the bits of the model with one gain.
+
+tools/block_params.py measures every parameter at the corner being judged, in three short ngspice runs through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 | Run | Parameters |
 |---|---|
-| ota1 alone in its phase-2 network, bench bias (.op, .ac, .noise, a 0.2 V step, and an offset servo at codes 0 and +/-15) | a0_1, tau1_s, slew1_vps, cp1_f, white and 1/f density, unity-gain frequency, offset, trim step |
-| ota2 alone in its phase-2 network | a0_2, tau2_s, slew2_vps, cp2_f, white density |
+| ota1 alone in its phase-2 network, bench bias (.op, .ac, .noise, a 0.2 V step, an offset servo at codes 0 and +/-15, and a .dc sweep of the closed servo) | a0_1, tau1_s, slew1_vps, cp1_f, white and 1/f density, unity-gain frequency, offset, trim step, k2_1 and k3_1, the output limits |
+| ota2 alone in its phase-2 network, with the same .dc sweep | a0_2, tau2_s, slew2_vps, cp2_f, white density, k2_2 and k3_2, the output limits |
 | the MIM units of the netlist, the clock generator and the comparator | every capacitor from its unit count and the unit's capacitance at the corner, the phase-2 width, the comparator's offset by bisection from reset with 10 ps steps |
 
-model_sndr prints every parameter with its run and the SNDR of a 1 kHz tone at -6 dBFS over 65536 clocks
+k2 and k3 are a least-squares fit of 1 - A/a0 over differential outputs of 0.02 to 0.4 V either way, twice the
+first integrator's peak at -6 dBFS, and the worst fit error is printed with them. A limit is the output at which
+the incremental gain falls under a0/10. At tt (model_sndr at 9ac3c23, drawn blocks extracted) k3 is 0.186 V^-2
+for ota1 and 0.218 V^-2 for ota2, the even terms are under 3e-3 V^-1 at every corner, and the limits are +/-0.94
+and +/-0.97 V, against peaks of 0.17 and 0.04 V at -6 dBFS.
+
+model_sndr prints every parameter with its run, the SNDR of a 1 kHz tone at -6 dBFS over 65536 clocks
 (tools/spectrum.py: 4-term Blackman-Harris window after the record's mean is taken off, coherent odd bin, noise
-from bin 1 at 30.5 Hz to 7.8 kHz, so the band's 10 to 15 Hz is left out, about 1 % of the noise by estimate). modulator_dc runs the model
-with the same kind of parameters at the transistors' input, mode and clocks, and prints model_error_pct.
+from bin 1 at 30.5 Hz to 7.8 kHz, so the band's 10 to 15 Hz is left out, about 1 % of the noise by estimate), HD2
+and HD3 of that tone, the SNDR of the decimated words, and the in-band power of each noise term. modulator_dc runs
+the model with the same kind of parameters at the transistors' input, mode and clocks, and prints
+model_error_pct.
+
+The gain curve and the limits moved the SNDR of seed 20261 from 83.47 to 82.36 dB at tt, from 83.21 to 83.55 dB at
+ss_cold and from 82.26 to 82.11 dB at ff_hot (model_sndr at 64485b3 against 9ac3c23). That is within the seed
+spread, and over seeds 1 to 8 (model runs outside signoff with the same parameters) the mean moved by at most 0.2 dB at every corner (83.42 to 83.32 dB at tt, 83.87
+at ss_cold both times, 82.63 to 82.84 dB at ff_hot). HD2 and HD3 read -100.5 and -97.8 dBc at tt, -99.6 and
+-99.5 dBc at ss_cold and -98.5 and -98.5 dBc at ff_hot. Each is within 2 dB of the band's average noise in as many
+bins, so they are upper bounds, and the OTAs' curvature sets no distortion above the noise at -6 dBFS.
+With the new terms, modulator_dc at tt and +0.5 FS (at af923e9) gave model_agreement 0.1923 % FS, as before.
+
+### Noise budget
+
+model_sndr runs the tone once with every noise term off (quantization) and once with each term alone at ten times
+its amplitude. A term's power is that run less the quantization run, divided by 100. Ten times is still far below
+the signal and adds linearly, while the term then stands well above the 20 % by which the quantization noise of one
+record moves with any small change to the loop. The figures are the in-band power at the differential input, from
+`signoff sim signoff/boostmod.toml model_sndr` at 9ac3c23 (model, parameters from the drawn blocks extracted):
+
+| Term (V^2 in band) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| quantization, every term off | 5.44e-11 | 4.58e-11 | 5.46e-11 |
+| kT/C | 5.89e-11 | 4.67e-11 | 7.86e-11 |
+| OTA1 white | 2.67e-11 | 2.42e-11 | 3.08e-11 |
+| OTA1 flicker | 3.8e-12 | 4.6e-12 | 4.6e-12 |
+| OTA2 white | 1.9e-12 | 1.7e-12 | 2.1e-12 |
+| sum | 1.46e-10 | 1.23e-10 | 1.71e-10 |
+| every term on, this record | 1.82e-10 | 1.39e-10 | 1.93e-10 |
+
+The sum is 80 to 89 % of the run with every term on. The rest is the record's own spread: the same tt parameters
+over nine seeds gave 82.76 to 83.78 dB.
+
+### The 84 dB stretch
+
+At -6 dBFS the signal is 0.0314 V^2, so 84 dB allows 1.25e-10 V^2 in band. At tt quantization and kT/C take
+1.13e-10 V^2 of it, and OTA1 adds 3.0e-11 V^2, so even a noiseless OTA1 would leave the stretch only just met at
+tt. At ff_hot kT/C alone is 7.9e-11 V^2 (70 C, and Cs1 at the low end of the MIM corner), and with quantization
+it is 1.33e-10 V^2, above what 84 dB allows. The stretch therefore needs a larger Cs1, with Ci1 and the switches
+that follow it, and not only a quieter OTA1. Three changes of ota1 were drawn and extracted and moved the SNDR by
+less than the seed spread (design notes): Cc doubled, which moved the unity-gain frequency by only 7 % because
+the Miller capacitor returns to the load tap, a 40 % larger tail current, which lowered the white density by 27 %
+but raised the unity-gain frequency by 37 %, and both together. The stretch stays a printed row that gates
+nothing, and the pending list keeps it with its best figure.
 
 ## Trim engine
 
