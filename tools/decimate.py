@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+import model
 import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,26 +29,10 @@ def ratio_code(ratio):
 
 
 def compile_stream(folder):
-    folder = Path(folder)
-    program = folder / PROGRAM
-    missing = [str(source) for source in SOURCES if not source.is_file()]
-    if missing:
-        raise DecimateError(f"missing sources: {', '.join(missing)}")
-    if program.exists() and all(program.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
-        return program
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
-                              capture_output=True, text=True, timeout=120)
-    except FileNotFoundError:
-        raise DecimateError("iverilog is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DecimateError("iverilog did not finish in 2 minutes") from None
-    (folder / "sinc3_stream_compile.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not program.exists():
-        program.unlink(missing_ok=True)
-        raise DecimateError(f"iverilog failed on the decimator (exit code {done.returncode}): {done.stderr.strip()[:400]}")
-    return program
+        return model.compile_sources(SOURCES, folder, PROGRAM, "the decimator", "sinc3_stream_compile.log")
+    except model.ModelError as error:
+        raise DecimateError(str(error)) from None
 
 
 def read_words(path):

@@ -96,25 +96,33 @@ def plusargs(parameters):
     return [f"+{key}={value!r}" for key, value in check(parameters).items()]
 
 
-def compile_model(folder):
-    """Compile the model and its testbench into folder, once; returns the program's path."""
+def compile_sources(sources, folder, program_name, what, log_name):
+    """Compile sources with Icarus into folder/program_name, unless it is newer than every source; returns its path."""
     folder = Path(folder)
-    program = folder / PROGRAM
-    if program.exists() and all(program.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
+    program = folder / program_name
+    missing = [str(source) for source in sources if not Path(source).is_file()]
+    if missing:
+        raise ModelError(f"missing sources: {', '.join(missing)}")
+    if program.exists() and all(program.stat().st_mtime >= Path(source).stat().st_mtime for source in sources):
         return program
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True, timeout=120)
     except FileNotFoundError:
         raise ModelError("iverilog is not on the PATH") from None
     except subprocess.TimeoutExpired:
         raise ModelError("iverilog did not finish in 2 minutes") from None
-    (folder / "model_compile.log").write_text(done.stdout + done.stderr)
+    (folder / log_name).write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not program.exists():
         program.unlink(missing_ok=True)
-        raise ModelError(f"iverilog failed on the model (exit code {done.returncode}): {done.stderr.strip()[:400]}")
+        raise ModelError(f"iverilog failed on {what} (exit code {done.returncode}): {done.stderr.strip()[:400]}")
     return program
+
+
+def compile_model(folder):
+    """Compile the model and its testbench into folder, once; returns the program's path."""
+    return compile_sources(SOURCES, folder, PROGRAM, "the model", "model_compile.log")
 
 
 def run(parameters, folder, seed, clocks, settle=0, dc_v=0.0, amplitude_v=0.0, tone_hz=0.0, test=0, trim=0,
