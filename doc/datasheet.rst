@@ -337,67 +337,191 @@ SNDR against level
 ------------------
 
 The model was run for a tone near 1 kHz at each level, with the parameters of the model_sndr run at each corner
-(``make model-sweep`` on c72df3c, noise counted from 30.5 Hz). The peak is at -3 dBFS. At 0 dBFS the input is beyond the stable range of +/-0.9 FS.
+(``make model-sweep`` on 9ac3c23, model with its gain curve and output limits, parameters from the drawn blocks
+extracted). "Bits" is the SNDR of the bitstream from 30.5 Hz to 7.8 kHz, and "words" that of the last 512 words
+of rtl/sinc3.sv at R = 128 over the same band. The decimator's droop takes more of the shaped noise near the band
+edge than of the tone, so the words read 2 to 4 dB above the bits. The peak is at -3 dBFS. At 0 dBFS the input
+is beyond the stable range of +/-0.9 FS. The spectrum below is of the bitstream at ff_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 14 14 14 14 14 14
 
    * - Level (dBFS)
-     - tt (dB)
-     - ss_cold (dB)
-     - ff_hot (dB)
+     - tt, bits (dB)
+     - tt, words (dB)
+     - ss_cold, bits (dB)
+     - ss_cold, words (dB)
+     - ff_hot, bits (dB)
+     - ff_hot, words (dB)
    * - -80
-     - 10.93
-     - 11.64
-     - 10.36
+     - 10.71
+     - 13.11
+     - 11.51
+     - 13.83
+     - 9.98
+     - 12.33
    * - -70
-     - 19.24
-     - 20.44
-     - 19.44
+     - 20.09
+     - 22.09
+     - 20.09
+     - 22.44
+     - 19.65
+     - 21.73
    * - -60
-     - 29.63
-     - 29.72
-     - 28.32
+     - 27.56
+     - 32.07
+     - 30.71
+     - 33.08
+     - 27.51
+     - 31.67
    * - -50
-     - 39.63
-     - 40.12
-     - 38.94
+     - 39.64
+     - 42.55
+     - 40.10
+     - 42.62
+     - 38.61
+     - 41.74
    * - -40
-     - 47.40
-     - 50.51
-     - 48.90
+     - 49.24
+     - 52.03
+     - 48.25
+     - 53.18
+     - 49.14
+     - 51.73
    * - -30
-     - 59.94
-     - 60.43
-     - 58.90
+     - 59.57
+     - 62.04
+     - 60.88
+     - 63.31
+     - 59.04
+     - 61.91
    * - -20
-     - 69.74
-     - 66.41
-     - 69.04
+     - 69.76
+     - 72.47
+     - 70.56
+     - 73.42
+     - 69.26
+     - 71.92
    * - -10
-     - 79.60
-     - 80.04
-     - 78.81
+     - 79.75
+     - 82.78
+     - 80.60
+     - 82.85
+     - 79.03
+     - 81.42
    * - -6
-     - 83.07
-     - 84.15
-     - 82.02
+     - 82.36
+     - 85.91
+     - 83.55
+     - 86.07
+     - 82.11
+     - 84.89
    * - -3
-     - 84.38
-     - 84.60
-     - 83.28
+     - 85.08
+     - 87.92
+     - 85.60
+     - 88.38
+     - 84.48
+     - 87.60
    * - -1
-     - 81.20
-     - 81.39
-     - 81.58
+     - 81.32
+     - 84.46
+     - 81.27
+     - 83.76
+     - 80.53
+     - 83.63
    * - 0
-     - 48.52
-     - 48.48
-     - 48.16
+     - 48.51
+     - 54.49
+     - 48.91
+     - 54.58
+     - 48.32
+     - 54.27
 
 .. image:: model_spectrum.png
    :width: 75 %
+
+Model terms and noise budget
+----------------------------
+
+The model's OTAs follow a large-signal gain A(y) = a0 (1 - k2 y - k3 y^2) in their differential output y, and
+each output stops at the level where the incremental gain falls under a0/10. block_params fits k2 and k3 over
+outputs of 0.02 to 0.4 V either way, from a .dc sweep of each OTA in its phase-2 network. The figures below come
+from model_sndr at 9ac3c23 (model, parameters from the drawn blocks extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - a0_1, k2_1, k3_1
+     - 679.7, -5.2e-4 /V, 0.186 /V^2
+     - 917.4, -6.4e-7 /V, 0.249 /V^2
+     - 462.1, -2.95e-3 /V, 0.157 /V^2
+   * - ota1 output limits
+     - +/-0.938 V
+     - +/-0.863 V
+     - +0.950, -0.948 V
+   * - a0_2, k2_2, k3_2
+     - 1283.0, -2.6e-4 /V, 0.218 /V^2
+     - 1434.8, +6.8e-5 /V, 0.309 /V^2
+     - 969.0, -1.03e-3 /V, 0.177 /V^2
+   * - ota2 output limits
+     - +/-0.966 V
+     - +/-0.867 V
+     - +/-0.999 V
+   * - HD2, HD3 at -6 dBFS
+     - -100.5, -97.8 dBc
+     - -99.6, -99.5 dBc
+     - -98.5, -98.5 dBc
+
+At -6 dBFS the first integrator peaks at 0.17 V differential, where ota1's gain is 0.5 % below a0 at tt. HD2 and
+HD3 sit within 2 dB of the band's average noise in the same seven bins, so they are upper bounds. The new terms
+moved the mean SNDR over eight seeds by at most 0.2 dB at every corner.
+
+The noise budget is the in-band power of each term at the differential input, with the signal at 0.0314 V^2. The
+run with every noise term off gives quantization, and each other term runs alone at ten times its amplitude and
+is scaled back by 100 after the quantization run is taken off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Term (V^2 in band)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - quantization
+     - 5.44e-11
+     - 4.58e-11
+     - 5.46e-11
+   * - kT/C
+     - 5.89e-11
+     - 4.67e-11
+     - 7.86e-11
+   * - OTA1 white
+     - 2.67e-11
+     - 2.42e-11
+     - 3.08e-11
+   * - OTA1 flicker
+     - 3.8e-12
+     - 4.6e-12
+     - 4.6e-12
+   * - OTA2 white
+     - 1.9e-12
+     - 1.7e-12
+     - 2.1e-12
+   * - every term on, one record
+     - 1.82e-10
+     - 1.39e-10
+     - 1.93e-10
+
+The 84 dB stretch allows 1.25e-10 V^2. Quantization and kT/C alone take 1.13e-10 V^2 at tt and 1.33e-10 V^2 at
+ff_hot, so the stretch needs a larger Cs1 and is not reached through ota1 alone (README).
 
 Start-up and overload
 ---------------------
