@@ -526,10 +526,11 @@ ff_hot, so the stretch needs a larger Cs1 and is not reached through ota1 alone 
 Start-up and overload
 ---------------------
 
-``make start-states`` (doc/records/start_states.txt, on c72df3c, ota1 extracted, other blocks schematic) ramps the
-supply from 0 V over 10 us with the references, bias and clock present, and drives the input to 1.5 FS for 20 us
-before releasing it. The ramp ends in the same state as a start from either rail (cmfb_start). The overload drives
-the integrators apart, not to a common-mode rail, and the common mode stays within 0.41 to 0.65 V throughout.
+``make start-states`` (doc/records/start_states.txt, at 64485b3, ota1, ota2 and the boost drivers extracted,
+other blocks schematic) ramps the supply from 0 V over 10 us with the references, bias and clock present, and
+drives the input to 1.5 FS for 20 us before releasing it. The ramp ends in the same state as a start from either
+rail (cmfb_start). The overload drives the integrators apart, not to a common-mode rail, and the output common
+modes stay within 0.44 to 0.72 V throughout.
 
 .. list-table::
    :header-rows: 1
@@ -546,22 +547,24 @@ the integrators apart, not to a common-mode rail, and the common mode stays with
    * - Largest integrator difference
      - tt / ff_hot_caphigh
      -
-     - y1 1.04 / 1.05 V, y2 1.19 / 1.26 V
+     - y1 1.06 / 1.07 V, y2 1.19 / 1.27 V
    * - y2 back inside the switch window for good, after release
      - tt / ff_hot_caphigh
      -
-     - 47.8 / 63.3 us (96 / 127 clocks)
+     - 49.8 / 52.3 us (100 / 105 clocks)
    * - Output common-mode error at the end
      - tt / ff_hot_caphigh
-     - 3.23 / 6.17 mV (30 us)
-     - 3.96 / 11.67 mV (100 us)
+     - 2.44 / 5.11 mV (30 us)
+     - 2.98 / 3.80 mV (100 us)
    * - Largest voltage on a 1.8 V device
      - tt / ff_hot_caphigh
-     - 1.8716 V
-     - ff_hot_caphigh
+     - 1.773 / 1.870 V
+     - 1.801 / 1.930 V
 
-     - boost, 1095865
-from the first 130 clocks after an overload should be discarded by the user's filter.
+The largest voltage is across the drain and gate of a tip switch of sc2 during the overload at ff_hot_caphigh,
+20 mV under the 1.95 V bound. With the schematic drivers (c72df3c) it was 1.911 V. After an overload the loop
+swings at a low frequency and the swing dies out over about 100 clocks. Output from the first 130 clocks after an
+overload should be discarded by the user's filter.
 
 Trim procedure
 --------------
