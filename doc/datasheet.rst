@@ -756,7 +756,8 @@ Frequency response
 ~~~~~~~~~~~~~~~~~~
 
 The figures below come from tools/sinc3_response.py, which evaluates |sin(pi f R / fs) / (R sin(pi f / fs))|^3 at
-fs = 2 MHz. The droop is given at 1 kHz and at each mode's own band edge fs/(2R). The alias attenuation is the
+fs = 2 MHz. The droop is given at 1 kHz, at the modulator's band edge of 7.8125 kHz and at each mode's own band edge
+fs/(2R). The alias attenuation is the
 smallest attenuation over the bands k fs/R +/- 7.8125 kHz (k >= 1) that fold into the modulator's signal band of
 fs/(2 OSR) with OSR 128.
 
@@ -765,30 +766,35 @@ fs/(2 OSR) with OSR 128.
 
    * - R
      - Droop at 1 kHz
+     - Droop at 7.8125 kHz
      - Band edge fs/(2R)
      - Droop at the band edge
      - Alias attenuation, 7.8125 kHz band
      - Group delay
    * - 64
      - -0.044 dB
+     - -2.736 dB
      - 15.625 kHz
      - -11.76 dB
      - 31.4 dB
      - 97.5 clocks (48.75 us)
    * - 128
      - -0.176 dB
+     - -11.77 dB
      - 7.8125 kHz
      - -11.77 dB
      - 11.8 dB
      - 193.5 clocks (96.75 us)
    * - 256
      - -0.706 dB
+     - null of the response
      - 3.90625 kHz
      - -11.77 dB
      - 0 dB
      - 385.5 clocks (192.75 us)
    * - 512
      - -2.872 dB
+     - null of the response
      - 1.953125 kHz
      - -11.77 dB
      - 0 dB

@@ -24,3 +24,10 @@ def test_alias_attenuation_of_each_mode():
 
 def test_group_delay_counts_the_pipeline():
     assert sinc3_response.group_delay_clocks(128) == 3 + 381 / 2
+
+
+def test_band_edge_droop_and_its_nulls():
+    assert float(sinc3_response.band_edge(64)) == pytest.approx(-2.7356, abs=1e-3)
+    assert sinc3_response.band_edge(128) == f"{float(sinc3_response.decibels(7812.5, 128)):.4f}"
+    assert sinc3_response.band_edge(256) == "null"
+    assert sinc3_response.band_edge(512) == "null"

@@ -34,6 +34,13 @@ def alias_attenuation(ratio, band=BAND_HZ):
     return max(0.0, -20.0 * np.log10(worst))
 
 
+def band_edge(ratio):
+    """Droop at the modulator's band edge, as text: R = 256 and 512 put a null of the response there."""
+    if magnitude(BAND_HZ, ratio) < 1e-9:
+        return "null"
+    return f"{float(decibels(BAND_HZ, ratio)):.4f}"
+
+
 def group_delay_clocks(ratio):
     return LATENCY + (3 * ratio - 3) / 2
 
@@ -42,12 +49,12 @@ def main():
     print(f"* sinc3 at fs = {CLOCK_HZ / 1e6:g} MHz; alias attenuation over the bands that fold into 0 to "
           f"{BAND_HZ:g} Hz (OSR {OSR})")
     print(f"* {'R':>4} {'word rate Hz':>13} {'edge Hz':>9} {'droop 1 kHz dB':>15} {'droop edge dB':>14} "
-          f"{'alias dB':>9} {'group delay clocks':>19} {'us':>8}")
+          f"{'droop 7.8 kHz dB':>17} {'alias dB':>9} {'group delay clocks':>19} {'us':>8}")
     for ratio in RATIOS:
         edge = CLOCK_HZ / (2 * ratio)
         delay = group_delay_clocks(ratio)
         print(f"* {ratio:>4} {CLOCK_HZ / ratio:>13.2f} {edge:>9.2f} {float(decibels(TONE_HZ, ratio)):>15.4f} "
-              f"{float(decibels(edge, ratio)):>14.4f} {alias_attenuation(ratio):>9.2f} {delay:>19.1f} "
+              f"{float(decibels(edge, ratio)):>14.4f} {band_edge(ratio):>17} {alias_attenuation(ratio):>9.2f} {delay:>19.1f} "
               f"{delay / CLOCK_HZ * 1e6:>8.2f}")
     return 0
 

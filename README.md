@@ -287,12 +287,12 @@ whole impulse response of 3R - 2 bits was taken at the new ratio (the first come
 The figures below come from the sinc3 response |sin(pi f R/fs) / (R sin(pi f/fs))|^3 (tools/sinc3_response.py),
 and the alias attenuation is the smallest over the bands k fs/R +/- 7.8 kHz that fold into the 7.8 kHz band.
 
-| R | Word rate | Droop at 1 kHz | Droop at fs/(2R) | Alias attenuation | Group delay |
-|---|---|---|---|---|---|
-| 64 | 31.25 kHz | -0.044 dB | -11.76 dB | 31.4 dB | 48.75 us |
-| 128 | 15.625 kHz | -0.176 dB | -11.77 dB | 11.8 dB | 96.75 us |
-| 256 | 7.8125 kHz | -0.706 dB | -11.77 dB | 0 dB (the band folds onto itself) | 192.75 us |
-| 512 | 3.90625 kHz | -2.872 dB | -11.77 dB | 0 dB (the band folds onto itself) | 384.75 us |
+| R | Word rate | Droop at 1 kHz | Droop at 7.8 kHz | Droop at fs/(2R) | Alias attenuation | Group delay |
+|---|---|---|---|---|---|---|
+| 64 | 31.25 kHz | -0.044 dB | -2.74 dB | -11.76 dB | 31.4 dB | 48.75 us |
+| 128 | 15.625 kHz | -0.176 dB | -11.77 dB | -11.77 dB | 11.8 dB | 96.75 us |
+| 256 | 7.8125 kHz | -0.706 dB | null | -11.77 dB | 0 dB (the band folds onto itself) | 192.75 us |
+| 512 | 3.90625 kHz | -2.872 dB | null | -11.77 dB | 0 dB (the band folds onto itself) | 384.75 us |
 
 At R = 128 the band just above 7.8 kHz folds onto the top of the signal band with 11.8 dB of attenuation, so the
 user's logic should filter the words again if the top of the band is used. R = 256 and 512 are for signals within
