@@ -775,6 +775,8 @@ The one-term noise budget does not add up
   terms, whose sum was half the all-on noise. The in-band quantization noise of one 65,536-point record moves by
   about 20 % with any small change to the loop, because the loop is chaotic and the draws of one term change the
   bit pattern. This is as large as the smaller terms, so a term under about 3e-11 V^2 is not resolved by one run
-  against another. The budget is printed as measured, and the model section gives the terms that the equations
-  predict beside it. A longer record or an average over seeds would resolve the smaller terms at several times
-  the CPU.
+  against another. Each term now runs alone at ten times its amplitude, and its power is that run less the
+  quantization run, divided by 100. At that level a term still adds linearly and stays far below the signal,
+  while the quantization spread shrinks to a hundredth of it. model_sndr at 9ac3c23 gave every term positive and
+  within 15 % of its equation at tt (kT/C 5.89e-11 against 6.33e-11 V^2, OTA1 white 2.67e-11 against 2.62e-11
+  V^2), and the sum is 80 to 89 % of the one all-on record, whose own spread is about 1 dB over seeds.
