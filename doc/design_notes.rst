@@ -777,6 +777,7 @@ The one-term noise budget does not add up
   bit pattern. This is as large as the smaller terms, so a term under about 3e-11 V^2 is not resolved by one run
   against another. Each term now runs alone at ten times its amplitude, and its power is that run less the
   quantization run, divided by 100. At that level a term still adds linearly and stays far below the signal,
-  while the quantization spread shrinks to a hundredth of it. model_sndr at 9ac3c23 gave every term positive and
-  within 15 % of its equation at tt (kT/C 5.89e-11 against 6.33e-11 V^2, OTA1 white 2.67e-11 against 2.62e-11
-  V^2), and the sum is 80 to 89 % of the one all-on record, whose own spread is about 1 dB over seeds.
+  while the quantization spread shrinks to a hundredth of it. model_sndr at 9ac3c23 gave every term positive. At
+  tt kT/C reads 5.89e-11 against 6.33e-11 V^2 from its equation and OTA1 white 2.67e-11 against 2.62e-11 V^2.
+  OTA1 flicker reads 3.8e-12 against 6.7e-12 V^2, which has not been traced. The sum is 80 to 89 % of the one
+  all-on record, whose own spread is about 1 dB over seeds.
