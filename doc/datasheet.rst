@@ -117,10 +117,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and capaci
 capacitor corner works against the boosted level. Mismatch rows draw 20 samples with fixed seeds at ss_cold and
 ff_hot.
 
-Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone of commit 1095865, in which every
-row of boostmod, ota1, ota2 and boost was met. boostmod's planted thin-oxide fault was not caught in that run,
-because it patched only the driver's schematic, and it is caught with the patch that also redraws the driver (see
-the README). The source column says whether a figure comes from the model, the schematic or the extracted layout.
+Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone of commit f215038, in which every
+row of boostmod, ota1, ota2 and boost was met but the stretch figure, and all four ended SIGNOFF PASS. The source column says whether a figure comes from the model, the schematic or the extracted layout.
 "Schematic, drawn blocks extracted" is the whole macro with ota1, ota2 and the eight drivers extracted.
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 The ota1 noise alone comes from run noise of the corrected ota1_alone bench at tt, ss_cold and ff_hot (3.16, 3.06 and
@@ -142,13 +140,13 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - 0.1442 % FS
      - tt, +0.5 FS
      - schematic, drawn blocks extracted
-     - modulator_dc, 1095865
+     - modulator_dc, f215038
    * - Density error at -0.5, 0 and +0.5 FS, three corners
      - at most 2 % FS
      - 0.1442 % FS
      - tt, +0.5 FS
      - schematic, drawn blocks extracted
-     - modulator_dc, 1095865
+     - modulator_dc, f215038
    * - Density error at -0.9 and +0.9 FS
      - none
      - 0.433 % FS
@@ -166,49 +164,49 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - 184.25 uW
      - tt, 0 FS
      - schematic, drawn blocks extracted
-     - modulator_dc, 1095865
+     - modulator_dc, f215038
    * - Lowest boosted gate high
      - at least 1.60 V
      - 1.6252 V
      - ss_cold_caplow
      - schematic, drawn blocks extracted
-     - boost, 1095865
+     - boost, f215038
    * - Highest boosted gate level
      - at most 1.90 V
      - 1.8716 V
      - ff_hot_caphigh
      - schematic, drawn blocks extracted
-     - boost, 1095865
+     - boost, f215038
    * - Largest voltage on a 1.8 V device
      - at most 1.95 V
      - 1.8716 V
      - ff_hot_caphigh
      - schematic, drawn blocks extracted
-     - boost, 1095865
+     - boost, f215038
    * - Largest voltage on a 1.8 V device, start from either rail
      - at most 1.95 V
      - 1.8745 V
      - ff_hot_caphigh, from 0 V
      - schematic, drawn blocks extracted
-     - cmfb_start, 1095865
+     - cmfb_start, f215038
    * - Input offset before trim
      - at most 7.5 mV
      - 2.7454 mV
      - ff_hot, sample 8 of 20
      - schematic, drawn blocks extracted
-     - ota1_offset, 1095865
+     - ota1_offset, f215038
    * - Residual offset, code chosen at the corner
      - at most 0.5 mV
      - 0.325 mV
      - ff_hot, sample 2 of 20
      - schematic, drawn blocks extracted
-     - ota1_offset, 1095865
+     - ota1_offset, f215038
    * - Trim range, smaller side
      - at least 7.5 mV
      - 8.1544 mV
      - ss_cold, sample 10 of 20
      - schematic, drawn blocks extracted
-     - ota1_offset, 1095865
+     - ota1_offset, f215038
    * - Residual offset at 0 C and 70 C, code fused at 27 C
      - none
      - 0.383 mV at 0 C, 0.285 mV at 70 C
@@ -220,102 +218,127 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - 3.454 uV rms
      - ff_hot
      - schematic, drawn blocks extracted
-     - ota1_noise, 1095865
+     - ota1_noise, f215038
    * - ota1 input noise, 10 Hz to 7.8 kHz, alone
      - at most 10 uV rms
      - 3.400388 uV rms
      - ff_hot
      - extracted
-     - ota1_alone, 1095865
+     - ota1_alone, f215038
    * - Integrator 1 phase margin
      - at least 55 deg
      - 68.99 deg
      - ss_cold
      - schematic, drawn blocks extracted
-     - int1_loop, 1095865
+     - int1_loop, f215038
    * - Integrator 1 common-mode phase margin
      - at least 55 deg
      - 78.57 deg
      - ff_hot
      - schematic, drawn blocks extracted
-     - int1_loop, 1095865
+     - int1_loop, f215038
    * - Integrator 2 phase margin
      - at least 55 deg
      - 74.45 deg
      - ff_hot
      - schematic, drawn blocks extracted
-     - int2_loop, 1095865
+     - int2_loop, f215038
    * - Integrator 2 common-mode phase margin
      - at least 55 deg
      - 99.22 deg
      - ff_hot
      - schematic, drawn blocks extracted
-     - int2_loop, 1095865
+     - int2_loop, f215038
    * - ota2 phase margin alone
      - at least 55 deg
      - 74.41 deg
      - ff_hot
      - extracted
-     - ota2_alone, 1095865
+     - ota2_alone, f215038
    * - Boosted gate high of the drawn driver alone
      - at least 1.60 V
      - 1.6422 V
      - ss_cold_caplow
      - extracted
-     - boost_alone, 1095865
+     - boost_alone, f215038
    * - Output common-mode error 40 clocks after a start from either rail
      - at most 30 mV
      - 4.3528 mV
      - ff_hot, from vdd
      - schematic, drawn blocks extracted
-     - cmfb_start, 1095865
+     - cmfb_start, f215038
    * - Input common-mode error 40 clocks after a start from either rail
      - at most 30 mV
      - 4.18166 mV
      - ff_hot, from 0 V
      - schematic, drawn blocks extracted
-     - cmfb_start, 1095865
+     - cmfb_start, f215038
    * - SNDR, 1 kHz at -6 dBFS
      - at least 80 dB
-     - 82.26 dB
+     - 82.11 dB
      - ff_hot
      - model, parameters from the macro with drawn blocks extracted
-     - model_sndr, 1095865
+     - model_sndr, f215038
    * - SNDR, stretch figure
      - at least 84 dB
-     - 82.26 dB, missed
+     - 82.11 dB, missed (83.55 dB at ss_cold)
      - ff_hot
      - model
-     - model_sndr, 1095865
+     - model_sndr, f215038
    * - Model against transistors, weighted DC density
      - at most 0.5 % FS
      - 0.1923 % FS
      - tt, +0.5 FS
      - model against the macro with drawn blocks extracted
-     - modulator_dc, 1095865
-   * - Trim engine bench, 16 offsets from -12 to +12 mV
+     - modulator_dc, f215038
+   * - Trim engine bench, 18 offsets from -12 to +12 mV
      - no failing case
      - 0 failing
      - tt
      - RTL and model
-     - trim_logic, 1095865
+     - trim_logic, f215038
    * - Trim engine outputs unknown after reset
      - none
      - 0
      - tt
      - RTL in Icarus
-     - trim_logic, 1095865
+     - trim_logic, f215038
    * - Trim engine routing violations, setup and hold slack (5 % derate)
      - 0, at least 0 ns, at least 0 ns
      - 0, 212.63 ns, 0.25 ns
      - slow and fast Liberty
      - OpenROAD flow, sky130hd
-     - trim_flow, 1095865
+     - trim_flow, f215038
+   * - SNDR of the decimated words, R = 128, 1 kHz at -6 dBFS
+     - at least 80 dB
+     - 84.89 dB
+     - ff_hot
+     - model's bitstream through the RTL decimator
+     - model_sndr, f215038
+   * - Decimator bench, every word against the direct convolution, 12 cases
+     - no failing check
+     - 0 failing
+     - tt
+     - RTL and model
+     - sinc3_logic, f215038
+   * - Decimator outputs unknown after reset
+     - none
+     - 0
+     - tt
+     - RTL in Icarus
+     - sinc3_logic, f215038
+   * - Decimator routing violations, setup and hold slack (5 % derate)
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 187.04 ns, 0.24 ns
+     - slow and fast Liberty
+     - OpenROAD flow, sky130hd
+     - sinc3_flow, f215038
 
 The SNDR figures come from model_sndr in the sign-off run, with the parameters that each run measured in its own
 block runs at the corner (``make model-sweep`` repeats them outside CI and gives the same figures). The noise of the clocked circuit in those block runs is an
-estimate from .noise. The model's SNDR is 83.47 dB at tt, 83.21 dB at ss_cold and 82.26 dB at ff_hot, which meets
-the 80 dB row at every corner and misses the 84 dB stretch figure.
+estimate from .noise. The model's SNDR is 82.36 dB at tt, 83.55 dB at ss_cold and 82.11 dB at ff_hot, which meets
+the 80 dB row at every corner and misses the 84 dB stretch figure. Through the decimator at R = 128 the words read
+85.91, 86.07 and 84.89 dB.
 
 The density is the triangular-weighted count over 128 clocks after 32 clocks of settling. The +/-0.9 FS points
 come from ``make swing`` on the present circuit, where the model, run at the same inputs with the tt block
@@ -755,11 +778,10 @@ integrators until the next reset.
 Frequency response
 ~~~~~~~~~~~~~~~~~~
 
-The figures below come from tools/sinc3_response.py, which evaluates |sin(pi f R / fs) / (R sin(pi f / fs))|^3 at
-fs = 2 MHz. The droop is given at 1 kHz, at the modulator's band edge of 7.8125 kHz and at each mode's own band edge
-fs/(2R). The alias attenuation is the
-smallest attenuation over the bands k fs/R +/- 7.8125 kHz (k >= 1) that fold into the modulator's signal band of
-fs/(2 OSR) with OSR 128.
+The figures below come from tools/sinc3_response.py, which evaluates ``|sin(pi f R / fs) / (R sin(pi f / fs))|^3``
+at fs = 2 MHz. The droop is given at 1 kHz, at the modulator's band edge of 7.8125 kHz and at each mode's own band
+edge fs/(2R). The alias attenuation is the smallest attenuation over the bands k fs/R +/- 7.8125 kHz (k >= 1)
+that fold into the modulator's signal band of fs/(2 OSR) with OSR 128.
 
 .. list-table::
    :header-rows: 1

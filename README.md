@@ -32,16 +32,10 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
 ota1, ota2 and the clock-boost driver are drawn in Magic, and every macro bench simulates their extracted netlists
 (capacitance only), the driver eight times. The clock generator, the SC networks, the comparator, the bias, the
 references and the power-on reset are schematics with junction areas and estimated wire loads. The figures come
-from `.ci/run` on a clean clone of commit 1095865 (2026-12-25, 8 cores, 39 min). Every row of the four
-configurations is met except the stretch SNDR figure, which gates nothing, and ota1, ota2 and boost ended SIGNOFF
-PASS. boostmod ended SIGNOFF FAIL in that run, because its thin-oxide doubler fault still patched only the driver's
-schematic, which the macro no longer simulates, so device_stress did not fail under it. The patch now redraws the
-driver with the thin-oxide doubler as well. On a patched copy, `signoff sim` of the boost bench gave device_stress
-2.2672 V at tt and 2.3664 V at ff_hot_caphigh, against 1.95 V. The CI recorded by the issue tracker for commit
-2cedf41, which carries that patch, passed in 1772 s. No fault is on the pending list, so that pass means signoff
-caught every planted fault of boostmod, the thin-oxide doubler among them. That run's figures are not on record
-here, so the table gives those of 1095865; 2cedf41 changed no circuit and no bench after it, only the fault patches
-and the shared layout procedure of the input pairs, with which ota1 and ota2 extract exactly as before.
+from `.ci/run` on a clean clone of commit f215038 (2026-12-25, 8 cores, 32 min). All four configurations ended
+SIGNOFF PASS. Every row is met except the stretch SNDR figure, which gates nothing. The transistor figures are
+exactly those of the clean-clone CI of 1095865, as no circuit and no transistor bench changed since. The model rows moved
+with the model's gain curve, and the decimator's rows are new.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -62,17 +56,27 @@ and the shared layout procedure of the input pairs, with which ota1 and ota2 ext
 | int2_cm_phase_margin | at least 55 deg | 99.22 deg (3 values from 99.22 to 103.02) | ff_hot | drawn blocks extracted | int2_loop |
 | cmfb_startup | at most 30 mV | 4.3528 mV (6 values from 2.3174 to 4.3528) | ff_hot rail=1 | drawn blocks extracted | cmfb_start |
 | device_stress_startup | at most 1.95 V | 1.8745 V (8 values from 1.7237 to 1.8745) | ff_hot_caphigh rail=0 | drawn blocks extracted | cmfb_start |
-| sndr | at least 80 dB | 82.26 dB (3 values from 82.26 to 83.47) | ff_hot | model, parameters from drawn blocks extracted | model_sndr |
-| sndr_stretch (stretch) | at least 84 dB | 82.26 dB at ff_hot, missed (83.47 at best) | ff_hot | model | model_sndr |
+| sndr | at least 80 dB | 82.11 dB (3 values from 82.11 to 83.55) | ff_hot | model, parameters from drawn blocks extracted | model_sndr |
+| sndr_stretch (stretch) | at least 84 dB | 82.11 dB at ff_hot, missed (83.55 at best, ss_cold) | ff_hot | model | model_sndr |
+| sndr_decimated | at least 80 dB | 84.89 dB (3 values from 84.89 to 86.07) | ff_hot | model's bitstream through the RTL decimator at R = 128 | model_sndr |
 | trim_bench | at most 0 checks | 0 checks | tt | RTL and model | trim_logic |
 | trim_reset | at most 0 outputs | 0 outputs | tt | RTL in Icarus | trim_logic |
 | trim_route | 0 violations | 0 | | OpenROAD flow, sky130hd | trim_flow |
 | trim_setup | at least 0 ns | 212.63 ns | tt | OpenROAD flow, sky130hd | trim_flow |
 | trim_hold | at least 0 ns | 0.25 ns | tt | OpenROAD flow, sky130hd | trim_flow |
 | input_cm_startup | at most 30 mV | 4.18166 mV (6 values from 1.5802 to 4.1817) | ff_hot rail=0 | drawn blocks extracted | cmfb_start |
+| sinc3_bench | at most 0 checks | 0 checks | tt | RTL and model | sinc3_logic |
+| sinc3_reset | at most 0 outputs | 0 outputs | tt | RTL in Icarus | sinc3_logic |
+| sinc3_route | 0 violations | 0 | | OpenROAD flow, sky130hd | sinc3_flow |
+| sinc3_setup | at least 0 ns | 187.04 ns | tt | OpenROAD flow, sky130hd | sinc3_flow |
+| sinc3_hold | at least 0 ns | 0.24 ns | tt | OpenROAD flow, sky130hd | sinc3_flow |
 
-In the same run the Cs1 unit-width typo was caught by sndr and the trim engine's swapped keep decision by
-trim_bench, and ota1's planted layout fault by its LVS. The thin-oxide doubler was not caught in that run, as said above. The 84 dB stretch figure is missed at every corner.
+In the same run every planted fault was caught: the thin-oxide doubler by device_stress (2.3675 V at ff_hot), the
+Cs1 unit-width typo by sndr (67.42 dB at tt), the trim engine's swapped keep decision by trim_bench (18 checks),
+the decimator's third integrator one bit short by sinc3_bench (22 checks, all at R = 512), and ota1's layout
+fault by its LVS. The 84 dB stretch figure is missed at every corner, and the Model section gives its budget.
+The decimator's flow places 15,992 um2 of cells against 4,716 um2 for the trim
+engine.
 
 The operating-point benches (both loop benches, ota1_noise and ota1_offset) settle the clocked macro in a
 transient of their own and then solve a second deck without the eight boost drivers. There each boosted net is
@@ -100,23 +104,29 @@ wiring raises the power by about 18 uW at tt.
 
 ## CPU of make test
 
-Both figures were measured in one session on this machine with `/usr/bin/time -v`, each run pinned with taskset to
-two of its eight cores while the other ran on two others:
+Each figure was measured on this machine with `/usr/bin/time -v`. The two-core runs were made in one session, each
+pinned with taskset to two of the eight cores while the other ran on two others. The eight-core runs had the whole
+machine, in later sessions:
 
 | Run | Commit | CPU (user + sys) | Wall time | Cores |
 |---|---|---|---|---|
 | `make test` before the repairs (exit status 2, because its copy of the lock lacks the newer rows, but every bench ran) | f51aa3c | 11,704 s | 1 h 41 min | 2 |
 | `.ci/run` on a clean clone with an empty HOME, the repairs in, ota1 drawn | fd55efc | 10,478 s | 1 h 32 min | 2 |
-| `.ci/run` on a clean clone with an empty HOME, ota1, ota2 and the driver drawn (boostmod's fault check failed, see Results) | 1095865 | 15,109 s | 39 min | 8 |
+| `.ci/run` on a clean clone with an empty HOME, ota1, ota2 and the driver drawn (boostmod's fault check failed) | 1095865 | 15,109 s | 39 min | 8 |
+| `.ci/run` on a clean clone with an empty HOME, with the decimator and the model's new terms | f215038 | 12,233 s | 32 min | 8 |
 
 The repairs took 10.5 % off, not half, so the item stays on the pending list. The same f51aa3c had taken 9,145
 CPU-s on two cores in an earlier session, so figures of different sessions do not compare.
 CPU seconds also grow with the number of parallel jobs on this machine (12,761 s for the clean-clone run of d2cef43 on
 eight cores, against 10,247 s on two for c72df3c, which differs from it only in 8 more settling clocks of the loop
 and noise benches), so the eight-core figure of the drawn blocks is not a like-for-like
-measure either. Against d2cef43 on eight cores, the drawn blocks added 18 %. By that ratio a machine with two
-cores would need about 12,400 CPU-s and 1 h 50 min, close to CI's 120 minutes, so the CPU item is more pressing
-than before.
+measure either. Against d2cef43 on eight cores, the drawn blocks added 18 % in the run of 1095865. The run of
+f215038 runs the same transistor benches and adds the decimator's bench and flow (about 300 CPU-s) and the
+model's .dc sweeps and budget runs (about 25 CPU-s a corner), yet took 12,233 CPU-s, 19 % less than 1095865, so the
+CPU of one eight-core run moves by a fifth between sessions. By the ratio of c72df3c to d2cef43, f215038 would
+need about 9,800 CPU-s on two cores, about 1 h 25 min, and by the figure of 1095865 about 12,400 CPU-s and
+1 h 50 min. Both are within CI's 120 minutes, the second with little to spare, and neither was measured on two
+cores.
 
 Half of the CPU is the nine modulator_dc runs. The whole macro has about 820 transistors, 520 of them in the eight
 boost drivers, and each run takes about 190,000 Newton iterations over 34,500 time points. The cuts that were kept:
@@ -147,7 +157,7 @@ transient's time step was longer than the latch's regeneration there. A bench-on
 every 0.2 ns across the rise of lclk, whose delay a short run of the clock generator measures at the same corner,
 and the run of 3123d1c printed wrong_decisions = 0 at every corner and input. The density error at ff_hot fell from
 0.3365 to 0.1923 % FS with it. With the drawn drivers, two runs at tt print one disagreement each (|y2| 0.427 mV at
--0.5 FS and 0.245 mV at 0 FS), which is on the pending list.
+-0.5 FS and 0.245 mV at 0 FS, in the CIs of 1095865 and f215038 alike), which is on the pending list.
 
 `make crossings` (doc/records/crossings.txt) ran every block's short bench and the whole macro at +0.5 FS at
 ss_cold, at the two passive crossings and at ff_hot with vdd = 1.14 V on the present circuit. Every row that those
