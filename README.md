@@ -344,7 +344,7 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | `make crossings` | boost, cmfb_start, both loop benches and modulator_dc at +0.5 FS at ss_cold, ff_hot at 1.14 V and the two passive crossings |
 | `make trim-drift` | ota1_offset on 20 samples at tt, then the worst sample's code held at 0 C and 70 C |
 | `make boost-corners` | the boost bench at ss_cold and ff_hot, for the datasheet plot |
-| `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, and the spectrum plot at ff_hot |
+| `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, with the SNDR of the bitstream and of the decimated words at R = 128, and the spectrum plot at ff_hot |
 | `make cmfb-ref-step` | a 1 uA ibias step in the running macro at tt, ss_cold and ff_hot, for the stability of ota1's CMFB reference loop |
 | `make start-states` | a 10 us supply ramp from 0 V and a 1.5 FS input overload for 20 us, at tt and ff_hot_caphigh, with the settled common mode and the device stress of each |
 | `make plots` | the PNG plots in `doc/` from the last sign-off run, the swing record and the boost-corners runs |
