@@ -51,14 +51,14 @@ def parameters_of(measured):
 
 
 def in_band(values, folder, seed, level_dbfs, noise_scale=None, name="tone"):
-    """(run, tone in Hz, spectrum result, one-sided bin power) of one tone run."""
+    """(run, amplitude in V, tone in Hz, analysed signal, spectrum result) of one tone run."""
     try:
-        run, _, frequency = model.tone(values, folder, seed, level_dbfs, noise_scale=noise_scale, name=name)
+        run, amplitude, frequency = model.tone(values, folder, seed, level_dbfs, noise_scale=noise_scale, name=name)
         signal = spectrum.bits_to_signal(run.bits[model.TONE_SETTLE:])
         result = spectrum.analyse(signal, model.CLOCK_HZ, frequency)
     except (model.ModelError, spectrum.SpectrumError) as error:
         raise BenchError(str(error)) from None
-    return run, frequency, result, spectrum.bin_power(signal)
+    return run, amplitude, frequency, signal, result
 
 
 def noise_budget(values, folder, seed, level_dbfs):
@@ -68,10 +68,10 @@ def noise_budget(values, folder, seed, level_dbfs):
     scale = values["vref_v"] ** 2
     terms = list(BUDGET_TERMS)
     silent = {term: 0.0 for term in terms}
-    power = {"quantization": in_band(values, folder, seed, level_dbfs, silent, "budget_quantization")[2].noise * scale}
+    power = {"quantization": in_band(values, folder, seed, level_dbfs, silent, "budget_quantization")[-1].noise * scale}
     for term in terms:
         boosted = in_band(values, folder, seed, level_dbfs, dict(silent, **{term: BUDGET_BOOST}), f"budget_{term}")
-        power[term] = (boosted[2].noise * scale - power["quantization"]) / BUDGET_BOOST ** 2
+        power[term] = (boosted[-1].noise * scale - power["quantization"]) / BUDGET_BOOST ** 2
     return power
 
 
@@ -83,8 +83,8 @@ def bench(measured, folder, level_dbfs=model.DEFAULT_LEVEL_DBFS, seed=SEED, corn
     for name, value in values.items():
         print(f"*   {name:<{width}}  {value:.6g} {model.PARAMETERS[name]}  ({measured[name][1]})")
 
-    run, frequency, result, power = in_band(values, folder, seed, level_dbfs)
-    amplitude = values["vref_v"] * 10.0 ** (level_dbfs / 20.0)
+    run, amplitude, frequency, signal, result = in_band(values, folder, seed, level_dbfs)
+    power = spectrum.bin_power(signal)
     try:
         harmonics = [10.0 * math.log10(max(spectrum.harmonic_power(power, result.tone_bin, order), 1e-30) / result.signal)
                      for order in (2, 3)]
