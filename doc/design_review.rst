@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before circuit work, by readers who had no part in it and were given only the
 requirements and the plan. Each row below is a failing case that the review showed, with the fix taken into the
 design and the test or run that now covers it. R1 to R9 come from the first round, C1 and C2 from the second,
-and D1 to D8 from a review of the first transistor-level runs.
+and D1 to D8 from a review of the first transistor-level runs. E and F rows come from later reviews and from
+drawing the blocks.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,10 @@ and D1 to D8 from a review of the first transistor-level runs.
      - medium
      - Both terms budgeted and a resonator added for 4 dB more SQNR.
      - ``model_sndr`` at tt, ss_cold and ff_hot, with the folded term drawn from ota1's white density over its
-       closed-loop noise bandwidth at that corner (82.63, 83.37 and 82.64 dB in the sign-off run of 3123d1c).
-       tests/test_model.py checks each noise path of the model against its expected in-band power within 20 %.
+       closed-loop noise bandwidth at that corner (82.36, 83.55 and 82.11 dB in the clean-clone CI of f215038).
+       model_sndr prints the in-band power of each term, kT/C 7.86e-11 and OTA1 white 3.08e-11 V^2 at ff_hot in
+       that run. tests/test_model.py checks each noise path of the model against its expected in-band power
+       within 20 %.
    * - R8
      - The trim step grows with absolute temperature, so a code fused at 27 C leaves more residual at 0 C and 70 C.
      - medium
@@ -230,3 +233,13 @@ are what the extracted runs found.
      - medium
      - Quiet trunks between the signal trunks, and the rows that touch xp and xn drawn first.
      - ``int2_phase_margin_extracted`` of signoff/ota2.toml and ``int2_phase_margin`` on the extracted ota2.
+   * - F3
+     - The review's note on the stretch held that a noiseless OTA1 would leave about 85 dB. The model with the
+       netlist's ratios and the measured gains reads quantization at 5.4e-11 V^2 in one record (the review's ideal
+       loop, 3.7e-11 V^2), and kT/C at ff_hot (70 C, Cs1 low) at 7.9e-11 V^2, so the two take 1.33e-10 of the
+       1.25e-10 V^2 that 84 dB allows at ff_hot.
+     - low
+     - No fix in ota1 reaches the stretch at ff_hot. Three ota1 changes were drawn and run, and none was kept
+       (design notes). The stretch stays printed and pending.
+     - The noise budget of ``model_sndr`` at every corner (clean-clone CI of f215038) and the pending row
+       sndr_stretch.
