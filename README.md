@@ -115,7 +115,8 @@ machine, in later sessions:
 | `.ci/run` on a clean clone with an empty HOME, ota1, ota2 and the driver drawn (boostmod's fault check failed) | 1095865 | 15,109 s | 39 min | 8 |
 | `.ci/run` on a clean clone with an empty HOME, with the decimator and the model's new terms | f215038 | 12,233 s | 32 min | 8 |
 
-The repairs took 10.5 % off, not half, so the item stays on the pending list. The same f51aa3c had taken 9,145
+The eight-core run of f215038 took 32 min 29 s, about two minutes over the 30-minute aim for eight cores. The
+repairs took 10.5 % off, not half, so the item stays on the pending list. The same f51aa3c had taken 9,145
 CPU-s on two cores in an earlier session, so figures of different sessions do not compare.
 CPU seconds also grow with the number of parallel jobs on this machine (12,761 s for the clean-clone run of d2cef43 on
 eight cores, against 10,247 s on two for c72df3c, which differs from it only in 8 more settling clocks of the loop
