@@ -781,3 +781,9 @@ The one-term noise budget does not add up
   tt kT/C reads 5.89e-11 against 6.33e-11 V^2 from its equation and OTA1 white 2.67e-11 against 2.62e-11 V^2.
   OTA1 flicker reads 3.8e-12 against 6.7e-12 V^2, which has not been traced. The sum is 80 to 89 % of the one
   all-on record, whose own spread is about 1 dB over seeds.
+
+Stream bench lost the last word of each bitstream
+  The first tb/sinc3_stream.sv stopped at the falling edge of the last bit and assumed that a word holds the bits
+  up to its own strobe. The decimator strobes a word three falling edges after its last bit, so the test against
+  the direct convolution found 9 words where 10 were due, each shifted by two bits. The bench now clocks three
+  more edges with the last bit held, and tools/decimate.py checks the word count exactly against that latency.
