@@ -78,9 +78,22 @@ def test_garbled_netlists_fail():
 def test_command_line(tmp_path, capsys):
     (tmp_path / "deck.sp").write_text(NETLIST)
     write_raw(tmp_path / "run.raw", vectors(4, n1=1.0, n2=0.0, vdd=1.2, xdut__inner=0.2, xdut__xsub__inner=0.3))
-    assert stress.main([str(tmp_path / "run.raw"), str(tmp_path / "deck.sp")]) == 0
+    assert stress.main([str(tmp_path / "run.raw"), "--netlist", str(tmp_path / "deck.sp")]) == 0
     assert "stress_max_v = 1.2000" in capsys.readouterr().out
-    assert stress.main([str(tmp_path / "absent.raw"), str(tmp_path / "deck.sp")]) == 1
+    assert stress.main([str(tmp_path / "absent.raw"), "--netlist", str(tmp_path / "deck.sp")]) == 1
+
+
+def test_worst_of_several_records_either_order(tmp_path, capsys):
+    (tmp_path / "deck.sp").write_text(NETLIST)
+    write_raw(tmp_path / "low.raw", vectors(4, n1=1.0, n2=0.0, vdd=1.2, xdut__inner=0.2, xdut__xsub__inner=0.3))
+    write_raw(tmp_path / "high.raw", vectors(4, n1=0.1, n2=-0.9, vdd=1.2, xdut__inner=0.2, xdut__xsub__inner=0.3))
+    for order in (["low.raw", "high.raw"], ["high.raw", "low.raw"]):
+        assert stress.main(order + ["--dir", str(tmp_path), "--netlist", str(tmp_path / "deck.sp")]) == 0
+        out = capsys.readouterr().out
+        assert "stress_max_v = 2.1000" in out
+        assert "* low.raw: worst 1.8 V device xdut.xm2, terminals ds, 1.2000 V" in out
+        assert "* high.raw: worst 1.8 V device xdut.xm2, terminals ds, 2.1000 V" in out
+    assert stress.main(["low.raw", "absent.raw", "--dir", str(tmp_path), "--netlist", str(tmp_path / "deck.sp")]) == 1
 
 
 def test_run_folder_defaults(tmp_path, capsys):

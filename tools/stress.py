@@ -45,18 +45,19 @@ def worst(vectors, devices):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="record, relative to --dir")
-    parser.add_argument("netlists", nargs="*", help="deck and cell files, read as one netlist")
+    parser.add_argument("records", nargs="+", help="records, relative to --dir")
+    parser.add_argument("--netlist", action="append", default=[], help="deck or cell file, read with the others as one netlist")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder, whose cells.spice and run.sp are the default netlist")
     args = parser.parse_args(argv)
     try:
-        devices = run_devices(args.dir, args.netlists)
-        volts, path, pair = worst(rawfile.read(os.path.join(args.dir, args.raw)), devices)
+        devices = run_devices(args.dir, args.netlist)
+        found = [(worst(rawfile.read(os.path.join(args.dir, record)), devices), record) for record in args.records]
     except (OSError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
-    print(f"* worst 1.8 V device {path}, terminals {pair}, of {len(devices)} devices")
-    print(f"stress_max_v = {volts:.4f}")
+    for (volts, path, pair), record in found:
+        print(f"* {record}: worst 1.8 V device {path}, terminals {pair}, {volts:.4f} V, of {len(devices)} devices")
+    print(f"stress_max_v = {max(volts for (volts, _, _), _ in found):.4f}")
     return 0
 
 
