@@ -104,13 +104,12 @@ cmfb-ref-step:
 	    cat $(CMFB_REF_OUT)/$$corner/spec/cmfb_ref_step/$$corner/post.log; \
 	  done ) 2>&1 | tee $(RECORDS)/cmfb_ref_step.txt
 
-# A supply ramp and an input overload, read for the state that each leaves and for device stress. No row uses
-# either bench.
-START_CORNERS := tt ff_hot_caphigh
+# A supply ramp, an input overload and a clock restart after a long stop, read for the state that each leaves and
+# for device stress. No row uses these benches.
+START_CORNERS := tt,ff_hot_caphigh
+START_BENCHES := power_ramp overload clock_restart
 START_OUT ?= build/start_states
 start-states:
 	mkdir -p $(RECORDS)
-	( for corner in $(START_CORNERS); do for bench in power_ramp overload; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(START_OUT)/$$bench/$$corner; \
-	    cat $(START_OUT)/$$bench/$$corner/spec/$$bench/$$corner/post.log; \
-	  done; done ) 2>&1 | tee $(RECORDS)/start_states.txt
+	( signoff sim $(CONFIG) $(START_BENCHES) --corner $(START_CORNERS) -j 6 --out $(START_OUT); \
+	  for post in $(START_OUT)/spec/*/*/post.log; do echo "$$post"; cat "$$post"; done ) 2>&1 | tee $(RECORDS)/start_states.txt

@@ -31,6 +31,8 @@ meas tran out1_cm_max max out1 from=2u to=100u
 meas tran out1_cm_min min out1 from=2u to=100u
 meas tran out2_cm_max max out2 from=2u to=100u
 meas tran out2_cm_min min out2 from=2u to=100u
+* the common-mode trip of the reset must stay off
+meas tran rst_max max v(xdut.rst)
 meas tran out1_cm avg out1 from=99.5u to=100u
 meas tran out2_cm avg out2 from=99.5u to=100u
 * y2 leaves the +/-0.5 V differential window for the last time

@@ -25,7 +25,7 @@ xota2 x2n x2p y2p y2n cmc2 cmc2 vcmo g1 g2 ib2 vdd vss ota2
 xcomp y2p y2n lclk d db dout vdd vss comparator
 
 * BIAS AND REFERENCES
-xpor rst vdd vss por
+xpor rst y1p y1n y2p y2n refp vdd vss por
 xbias ibias ib1 ib2 vdd vss bias
 xcmref refp refn vcmi vcmo vmid vss cmref
 
