@@ -3,7 +3,7 @@ CONFIGS := $(CONFIG) signoff/ota1.toml signoff/ota2.toml signoff/boost.toml
 PYTHON ?= python3
 RECORDS := doc/records
 
-.PHONY: sim test unit signoff pending layout swing trim-start crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep cmfb-ref-step start-states
+.PHONY: sim test unit signoff pending layout swing trim-start crossings start-crossings plots boost-corners cm-kick trim-direction trim-drift model-sweep cmfb-ref-step start-states
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -45,6 +45,12 @@ crossings:
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.14 -j 3 --out build/crossings/ff_low; \
 	  signoff sim $(CONFIG) modulator_dc --corner ss_cold,ss_cold_caplow,ff_hot_caphigh --at vin_fs=0.5 -j 3 --out build/crossings/macro_locked; \
 	  signoff sim $(CONFIG) modulator_dc --corner ff_hot --at vdd=1.14 --at vin_fs=0.5 --out build/crossings/macro_ff_low ) 2>&1 | tee $(RECORDS)/crossings.txt
+
+# The power-on reset's own bench at the crossings that sign-off leaves out, for both starts from either rail.
+start-crossings:
+	mkdir -p $(RECORDS)
+	( signoff sim $(CONFIG) cmfb_start --corner ss_cold_caplow --at rail=0,1 -j 2 --out build/start_crossings/caplow; \
+	  signoff sim $(CONFIG) cmfb_start --corner ff_hot --at vdd=1.14 --at rail=0,1 -j 2 --out build/start_crossings/ff_low ) 2>&1 | tee $(RECORDS)/start_crossings.txt
 
 # Each plot names its run, so name the sign-off run when it is not the last one in build/.
 PLOT_RUN ?= build/signoff/boostmod
