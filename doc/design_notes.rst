@@ -740,6 +740,7 @@ Mean of the decimated words against a bound of noise alone
   0.086 % FS above the input, 0.062 % FS of it from the resonator (Cg/Cs1 times the -40 mV mean of integrator 2)
   and about 0.025 % FS from the leak of integrator 1. The bound now also allows Cg/Cs1 times the differential
   peak of integrator 2, 0.31 % FS.
+
 Three ota1 changes for the SNDR stretch left the figure within its seed spread
   The stretch asks for 84 dB. With ota1's own noise taken out of the model (tt parameters of the clean-clone CI of
   1095865, three seeds of 2^18 clocks each) the model gives 84.2 dB, so ota1 alone could at most reach the stretch
@@ -747,7 +748,8 @@ Three ota1 changes for the SNDR stretch left the figure within its seed spread
   devices, 37 % in the input pair and 11 % in the upper load devices. Three changes were drawn and extracted, and
   each was read with model_sndr (seed 20261) and with three seeds of 2^18 clocks:
 
-  ==========================================  ===============  =========================  ==================  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
+  ==========================================  ===============  =========================  =========================
+  Change                                      ota1 unity, tt   model_sndr tt / ss / ff     three seeds tt / ss / ff
   ==========================================  ===============  =========================  =========================
   none (1095865)                              9.13 MHz         83.47 / 83.21 / 82.26       83.14 / 83.69 / 82.69
   Cc doubled to 7.7 pF                        8.51 MHz         83.41 / - / 82.20           83.22 / - / 82.62
@@ -761,7 +763,7 @@ Three ota1 changes for the SNDR stretch left the figure within its seed spread
   stayed the same, at an estimated 38 uW more (the added fingers' currents at 1.8 V). No change moved the SNDR beyond the spread of the seeds (about 0.3 dB between
   three seeds), and none was kept. The single-seed figure of the sndr rows spans 82.76 to 83.78 dB over nine seeds
   at tt (2^16 clocks each, the same parameters).
-=======
+
 The OTA gain sweep cost a minute a corner
   The first DC sweep of ota1 and ota2 in their phase-2 networks (10 mV steps, 241 points) raised model_sndr's
   block runs from 11.7 to 70 CPU-s at tt. The same deck ran in 1.3 s outside signoff. signoff's ngspice start-up
