@@ -17,7 +17,8 @@ input range.
 
 Every sampling, DAC, resonator and SC CMFB switch is a single nfet_01v8_lvt. Eight clock-boost drivers lift their
 gates to VDD(1 + k), with k = 0.453 at tt. Each driver has a cross-coupled g5v0d10v5 doubler that recharges a MIM
-bootstrap capacitor. The switches therefore stay fast at 1.14 V, while no 1.8 V device sees more than 1.95 V.
+bootstrap capacitor. The switches therefore stay fast at 1.14 V, while no 1.8 V device sees more than 1.95 V (at
+most 1.930 V, in an overload at ff_hot_caphigh).
 
 The first integrator's OTA (ota1) is a two-stage Miller-compensated amplifier with a common-centroid pfet_01v8_lvt
 input pair at 0.3 V common mode, a 0.6 V output common mode and an SC CMFB. Its first-stage loads carry a 5-bit
@@ -30,8 +31,10 @@ references and the power-on reset are schematics with junction areas and estimat
 
 A power-on reset holds both integrators for 2 to 3 us after a supply step, and until shortly after the end of a
 slower ramp. It shorts Ci1 and Ci2 and ties each OTA's CMFB node to its outputs, so no node is dragged below
-ground while the bias and the common-mode loops come up. dout is not valid until the reset has ended and the loop
-has settled.
+ground while the bias and the common-mode loops come up. The reset also starts again whenever the output common
+mode of either OTA rises above 0.85 to 0.89 V, and holds until a ramp time after both are back under it, so the
+outputs never fall from a rail onto floating summing nodes. An overload keeps the output common modes under
+0.72 V, and the trip stays off there. dout is not valid until the reset has ended and the loop has settled.
 
 .. list-table::
    :header-rows: 1
@@ -185,10 +188,10 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - boost, f215038
    * - Largest voltage on a 1.8 V device, start from either rail
      - at most 1.95 V
-     - 1.8745 V
+     - 1.8747 V
      - ff_hot_caphigh, from 0 V
      - schematic, drawn blocks extracted
-     - cmfb_start, f215038
+     - cmfb_start, cd237a1
    * - Input offset before trim
      - at most 7.5 mV
      - 2.7454 mV
@@ -263,16 +266,16 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - boost_alone, f215038
    * - Output common-mode error 40 clocks after a start from either rail
      - at most 30 mV
-     - 4.3528 mV
-     - ff_hot, from vdd
+     - 8.4974 mV
+     - ss_cold, from vdd
      - schematic, drawn blocks extracted
-     - cmfb_start, f215038
+     - cmfb_start, cd237a1
    * - Input common-mode error 40 clocks after a start from either rail
      - at most 30 mV
-     - 4.18166 mV
-     - ff_hot, from 0 V
+     - 5.6486 mV
+     - ss_cold, from vdd
      - schematic, drawn blocks extracted
-     - cmfb_start, f215038
+     - cmfb_start, cd237a1
    * - SNDR, 1 kHz at -6 dBFS
      - at least 80 dB
      - 82.11 dB

@@ -789,3 +789,19 @@ Stream bench lost the last word of each bitstream
   up to its own strobe. The decimator strobes a word three falling edges after its last bit, so the test against
   the direct convolution found 9 words where 10 were due, each shifted by two bits. The bench now clocks three
   more edges with the last bit held, and tools/decimate.py checks the word count exactly against that latency.
+
+Summing nodes dragged below ground from a rail with the supply up
+  cmfb_start started only at a supply step, where the power-on reset holds both integrators while the outputs
+  come off the rail. Started instead from the outputs at vdd with the supply up and the reset ended (operating
+  point solved with the outputs and the reset's timing node held), the falling outputs carried x2p and x2n to
+  -0.23 V and x1p to -0.09 V through the integrating capacitors, and phase 2 then put 2.0704 V across the drain and
+  gate of sc2's top-plate switch at ff_hot_caphigh. The common modes still recovered, to 5.6 mV of 0.60 V after
+  40 clocks. A clock restarted from the DC operating point with clk low reads 2.0422 V the same way (a deck of the
+  same content as clock_restart), because with the clock stopped the outputs rest near the rail. From 0 V the
+  rising outputs lift the summing nodes instead, which stresses nothing (1.8708 V).
+
+  The power-on reset now also restarts when the common mode of either OTA's outputs rises above 0.85 to 0.89 V.
+  The rail start with the supply up then reads 1.8707 V from vdd (rst rises about 10 ns in, x2p stays above
+  0.15 V) and the clock restart 1.8723 V. The first design of the trip was kept. It also acts at a supply step
+  and from 0 V wherever the outputs overshoot, which lengthens the reset there and moved the output common-mode
+  error of the step start at ff_hot from 4.35 to 5.83 mV.

@@ -243,3 +243,8 @@ are what the extracted runs found.
        (design notes). The stretch stays printed and pending.
      - The noise budget of ``model_sndr`` at every corner (clean-clone CI of f215038) and the pending row
        sndr_stretch.
+   * - F4
+     - From vdd with the supply up and the reset ended, sc2's top-plate switch saw 2.07 V at ff_hot_caphigh.
+     - medium
+     - The reset also restarts above about 0.87 V of output common mode.
+     - ``device_stress_startup``, both starts; ``clock_restart``.

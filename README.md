@@ -24,7 +24,7 @@ gate is lifted to VDD(1+k), k = 0.457, by a clock-boost charge pump, so the swit
           ^   resonator (y2)   ^                 ^             d (DAC select)
           +--------------------|-----------------|-------------+
                          ibias -> bias (ib1, ib2)
-                         por -> rst (holds both integrators at power-up)
+                         por -> rst (holds both integrators at power-up and on a high output common mode)
 ```
 
 ## Results
@@ -347,7 +347,8 @@ Recorded runs outside CI, whose outputs go to `doc/records/`:
 | `make boost-corners` | the boost bench at ss_cold and ff_hot, for the datasheet plot |
 | `make model-sweep` | model_sndr at tt, ss_cold and ff_hot, then the model from -80 to 0 dBFS with each run's parameters, with the SNDR of the bitstream and of the decimated words at R = 128, and the spectrum plot at ff_hot |
 | `make cmfb-ref-step` | a 1 uA ibias step in the running macro at tt, ss_cold and ff_hot, for the stability of ota1's CMFB reference loop |
-| `make start-states` | a 10 us supply ramp from 0 V and a 1.5 FS input overload for 20 us, at tt and ff_hot_caphigh, with the settled common mode and the device stress of each |
+| `make start-states` | a 10 us supply ramp from 0 V, a 1.5 FS input overload for 20 us and a clock restart from the DC operating point with clk low, at tt and ff_hot_caphigh, with the settled common mode and the device stress of each |
+| `make start-crossings` | cmfb_start from either rail at ss_cold_caplow and at ff_hot with vdd = 1.14 V |
 | `make plots` | the PNG plots in `doc/` from the last sign-off run, the swing record and the boost-corners runs |
 
 ## Pins

@@ -14,6 +14,8 @@ its bench, corner and parameters.
 | boost_corners.txt | `make boost-corners` | the boost bench at ss_cold and ff_hot, whose raw files doc/boost_corners.png plots |
 | model_sweep_tt.txt, model_sweep_ss_cold.txt, model_sweep_ff_hot.txt | `make model-sweep` | model_sndr at the corner, then the model from -80 to 0 dBFS with the parameters of that run |
 | cmfb_ref_step.txt | `make cmfb-ref-step` | the running macro at tt, ss_cold and ff_hot with 1 uA stepped into ibias, the output common-mode error of integrator 1 clock by clock (its peak and overshoot figures are misread, see the design notes) |
+| start_states.txt | `make start-states` | power_ramp, overload and clock_restart at tt and ff_hot_caphigh, with each run's post log |
+| start_crossings.txt | `make start-crossings` | cmfb_start from either rail, at a supply step and with the supply up, at ss_cold_caplow and at ff_hot with vdd = 1.14 V |
 | ota1_alone_grid.txt | by hand, commands in the file | ota1_alone at tt, ss_cold and ff_hot on 10 Hz and 5 Hz grids, the old chokes beside them, and ota1_noise at ff_hot on four grids |
 
 The swing record gives the largest instantaneous excursion from 0.60 V per side after settling, switching
@@ -55,3 +57,10 @@ model_sndr's figure. At 0 dBFS the input is beyond the stated +/-0.9 FS range, a
 every corner. The sweep records ran on the model of this tree, not in CI, and the model's agreement with the
 transistors is not part of them.
 
+The start-states and start-crossings records ran on commit 0dc0ad5, with ota1, ota2 and the drivers extracted. The
+reset's common-mode trip stayed off through the overload (rst at most 0.6 mV), and the worst device there is sc2's
+top-plate switch at 1.930 V (ff_hot_caphigh). The clock restart starts from the DC operating point with clk low.
+At ff_hot_caphigh that state has the trip holding ota1's output common mode at 0.843 V with rst at 0.49 V, and the
+restart reads 1.8723 V. At tt the stopped outputs rest at 0.55 and 0.57 V and the restart reads 1.7731 V. At the
+crossings every row that cmfb_start prints was met, the worst being 1.6826 V, 6.69 mV and 8.40 mV, all at
+ss_cold_caplow from vdd.
