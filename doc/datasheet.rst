@@ -95,7 +95,8 @@ Pins
    * - clk
      - input
      - 2 MHz, 50 % duty
-     - sampling clock, phase 1 while high
+     - sampling clock, phase 1 while high. It may stop low with the supply up and restart. A stop with clk high has
+       not been simulated.
    * - test
      - input
      - 1 shorts the input
@@ -186,9 +187,15 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - ff_hot_caphigh
      - schematic, drawn blocks extracted
      - boost, f215038
-   * - Largest voltage on a 1.8 V device, start from either rail
+   * - Largest voltage on a 1.8 V device, outputs at either rail at a supply step
      - at most 1.95 V
      - 1.8747 V
+     - ff_hot_caphigh, from 0 V
+     - schematic, drawn blocks extracted
+     - cmfb_start, cd237a1
+   * - Largest voltage on a 1.8 V device, outputs at either rail with the supply up and the reset ended
+     - at most 1.95 V
+     - 1.8711 V
      - ff_hot_caphigh, from 0 V
      - schematic, drawn blocks extracted
      - cmfb_start, cd237a1
@@ -264,13 +271,27 @@ The ota1 noise alone comes from run noise of the corrected ota1_alone bench at t
      - ss_cold_caplow
      - extracted
      - boost_alone, f215038
-   * - Output common-mode error 40 clocks after a start from either rail
+   * - Output common-mode error 40 clocks after a start with the outputs at either rail at a supply step
+     - at most 30 mV
+     - 5.8292 mV
+     - ff_hot, from vdd
+     - schematic, drawn blocks extracted
+     - cmfb_start, cd237a1
+   * - Output common-mode error 40 clocks after a start with the outputs at either rail, the supply up and the
+       reset ended
      - at most 30 mV
      - 8.4974 mV
      - ss_cold, from vdd
      - schematic, drawn blocks extracted
      - cmfb_start, cd237a1
-   * - Input common-mode error 40 clocks after a start from either rail
+   * - Input common-mode error 40 clocks after a start with the outputs at either rail at a supply step
+     - at most 30 mV
+     - 4.0670 mV
+     - ff_hot, from 0 V
+     - schematic, drawn blocks extracted
+     - cmfb_start, cd237a1
+   * - Input common-mode error 40 clocks after a start with the outputs at either rail, the supply up and the reset
+       ended
      - at most 30 mV
      - 5.6486 mV
      - ss_cold, from vdd
@@ -552,45 +573,58 @@ ff_hot, so the stretch needs a larger Cs1 and is not reached through ota1 alone 
 Start-up and overload
 ---------------------
 
-``make start-states`` (doc/records/start_states.txt, at 64485b3, ota1, ota2 and the boost drivers extracted,
-other blocks schematic) ramps the supply from 0 V over 10 us with the references, bias and clock present, and
-drives the input to 1.5 FS for 20 us before releasing it. The ramp ends in the same state as a start from either
-rail (cmfb_start). The overload drives the integrators apart, not to a common-mode rail, and the output common
-modes stay within 0.44 to 0.72 V throughout.
+cmfb_start starts the macro with the outputs of both OTAs at a rail in two ways. At a supply step, every other
+node starts discharged and the power-on reset holds both integrators from the start. With the supply up, the
+operating point is solved with the outputs at the rail and the reset ended, and the reset's common-mode trip has
+to act. Both starts are judged by the start-up rows above.
+
+``make start-states`` (doc/records/start_states.txt, at 0dc0ad5, ota1, ota2 and the boost drivers extracted,
+other blocks schematic) ramps the supply from 0 V over 10 us with the references, bias and clock present, drives
+the input to 1.5 FS for 20 us before releasing it, and clocks the macro again from the DC operating point with
+clk low, as after a long stop. The ramp ends in the same state as the start from a rail at a supply step. The
+overload drives the integrators apart, not to a common-mode rail, and the output common modes stay within 0.44 to
+0.71 V throughout, under the reset's trip.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 22 18 20 20 20
 
    * - Figure
      - Corner
      - Supply ramp, 10 us
      - Overload, 1.5 FS for 20 us
+     - Clock restart, 16 clocks
    * - End of reset after the ramp starts
      - tt / ff_hot_caphigh
-     - 10.17 / 8.92 us
+     - 10.18 / 8.95 us
+     -
      -
    * - Largest integrator difference
      - tt / ff_hot_caphigh
      -
      - y1 1.06 / 1.07 V, y2 1.19 / 1.27 V
+     -
    * - y2 back inside the switch window for good, after release
      - tt / ff_hot_caphigh
      -
      - 49.8 / 52.3 us (100 / 105 clocks)
+     -
    * - Output common-mode error at the end
      - tt / ff_hot_caphigh
-     - 2.44 / 5.11 mV (30 us)
-     - 2.98 / 3.80 mV (100 us)
+     - 2.43 / 4.86 mV (30 us)
+     - 2.97 / 3.80 mV (100 us)
+     - 3.5 / 3.2 mV (8.1 us)
    * - Largest voltage on a 1.8 V device
      - tt / ff_hot_caphigh
-     - 1.773 / 1.870 V
+     - 1.773 / 1.872 V
      - 1.801 / 1.930 V
+     - 1.773 / 1.872 V
 
 The largest voltage is across the drain and gate of a tip switch of sc2 during the overload at ff_hot_caphigh,
-20 mV under the 1.95 V bound. With the schematic drivers (c72df3c) it was 1.911 V. After an overload the loop
-swings at a low frequency and the swing dies out over about 100 clocks. Output from the first 130 clocks after an
-overload should be discarded by the user's filter.
+20 mV under the 1.95 V bound. After an overload the loop swings at a low frequency and the swing dies out over
+about 100 clocks. Output from the first 130 clocks after an overload should be discarded by the user's filter.
+After a clock stop the outputs rest wherever the leakage and the reset's trip leave them (0.52 to 0.84 V in the
+runs), and dout should be discarded as after power-up.
 
 Trim procedure
 --------------
