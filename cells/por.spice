@@ -35,6 +35,9 @@ xw1a ok1 y1p stack1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.12
 xw1b stack1 y1n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw1d ref1 ref1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw1m ok1 ref1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A fast supply step puts the tail device's 70 fF of gate across a node of a few fF, and its channel charge
+* then drove the node to 3.2 V in the simulation. 200 fF holds it down.
+xct1 tail1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; tail hold
 
 * COMMON-MODE TRIP, OTA2
 xw2t tail2 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -43,6 +46,7 @@ xw2a ok2 y2p stack2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.12
 xw2b stack2 y2n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw2d ref2 ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw2m ok2 ref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct2 tail2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * RESTART
 * Either trip discharges the timing capacitor, so rst holds Ci1 and Ci2 while the outputs come down and for a

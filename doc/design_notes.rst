@@ -805,3 +805,12 @@ Summing nodes dragged below ground from a rail with the supply up
   0.15 V) and the clock restart 1.8723 V. The first design of the trip was kept. It also acts at a supply step
   and from 0 V wherever the outputs overshoot, which lengthens the reset there and moved the output common-mode
   error of the step start at ff_hot from 4.35 to 5.83 mV.
+
+Trip pair's tail lifted to 3.2 V by a fast supply step
+  The first clean-clone CI with the common-mode trip failed device_stress at every corner: 3.1966 V at tt across
+  the drain and source of xw1t, the trip pair's tail device in the power-on reset. The boost bench ramps the supply
+  in 200 ns, and the tail device's gate (0.42 by 20 um, about 70 fF) rises with vdd while its drain, the tail
+  node, holds only a few fF and no other path. Its channel charge then drove the node to 3.2 V, as with the
+  tails of ota1's reference amplifier. The 10 us ramp of make start-states and the benches that start with vdd
+  already up did not show it. Each tail node now has 200 fF of MIM to vss, and the boost bench reads 1.8717 V
+  again at ff_hot_caphigh, with the tail nodes under 0.23 V at every corner.
