@@ -814,3 +814,13 @@ Trip pair's tail lifted to 3.2 V by a fast supply step
   tails of ota1's reference amplifier. The 10 us ramp of make start-states and the benches that start with vdd
   already up did not show it. Each tail node now has 200 fF of MIM to vss, and the boost bench reads 1.8717 V
   again at ff_hot_caphigh, with the tail nodes under 0.23 V at every corner.
+
+Loop benches settled under a held reset at ss_cold
+  With the common-mode trip in, the clean-clone CI of 40eef63 gave int1_loop's common-mode margin at ss_cold as
+  81.59 deg against 87.48 in that of f215038. The loop and noise benches solve their first operating point with
+  the OTA inputs and CMFB nodes forced but the outputs free, and at ss_cold the outputs of integrator 1 came to
+  rest at 0.846 V, on the trip, with rst at 1.07 V. The reset then held both integrators through the first clocks
+  of the 24-clock settle. The benches now also start the outputs at 0.60 V, as modulator_dc does, and gave 84.86
+  deg there (int1_pm 69.07 deg, ota1 noise 3.413 uV rms at ff_hot). The spread of 81.6 to 87.5 deg between these
+  starts shows that the common-mode margin of integrator 1 at ss_cold still depends on the start by several
+  degrees after 24 clocks (pending list).

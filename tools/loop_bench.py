@@ -25,9 +25,12 @@ iloop_n 0 y{stage}n_drive dc 0 ac 0
 vloop_c cmc{stage} cms{stage}_drive dc 0 ac 0
 iloop_c 0 cms{stage}_drive dc 0 ac 0"""
 
-# The transient starts from the nominal common mode: OTA inputs at VCMI and CMFB nodes near their settled levels,
-# which .ic forces only in the initial operating point.
-INITIAL = ".ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54"
+# The transient starts from the nominal common mode: OTA inputs at VCMI, CMFB nodes near their settled levels and
+# outputs at 0.60 V, which .ic forces only in the initial operating point. Left free, the outputs of integrator 1
+# settled at 0.85 V in that operating point at ss_cold, on the power-on reset's common-mode trip, and the reset then
+# held both integrators through the first clocks of the settle.
+INITIAL = (".ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(cmc1)=0.5 v(cmc2)=0.54"
+           " v(y1p)=0.6 v(y1n)=0.6 v(y2p)=0.6 v(y2n)=0.6")
 
 ANALYSIS = """let cm_out = (v(y{stage}p) + v(y{stage}n))/2
 print cm_out
